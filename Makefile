@@ -1,0 +1,66 @@
+# ============================================================================
+# Makefile  HYDRAC build, benches and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/hydrac.toml
+SIM     := $(SIGNOFF) sim $(CONFIG)
+
+.PHONY: all tx test pytest signoff design balun supply cascode offsets iref clean
+
+all: build/rtl/hydrac_decoder.vvp
+
+include rtl/rtl.mk
+
+# ----------------------------------------------------------------------------
+# Main job: the transmitter at typical, figures and spectrum
+# ----------------------------------------------------------------------------
+tx: all
+	$(SIM) tx_quadrants --corner typical
+	$(PYTHON) -m hydrac.rf plot build/signoff/hydrac.sim.tx_quadrants/spec/tx_quadrants/typical/wave.txt \
+	    build/tx_quadrants_spectrum.png --bench tx_quadrants
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	    tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Design runs, recorded in doc/design_runs.md
+# ----------------------------------------------------------------------------
+design: balun supply cascode offsets iref
+
+balun:
+	$(SIM) balun_ac --corner typical
+
+supply:
+	$(SIM) supply_ac --corner typical
+
+cascode:
+	$(SIM) cascode_op --corner slow_cold
+	$(SIM) cascode_op --corner fast_hot
+
+offsets: all
+	@for lead in 0.125 0.375 0.625 0.875; do \
+	    $(SIM) tx_modes --corner typical --at code_lead=$$lead || exit 1; \
+	done
+
+# iref at the ends of its 5 % tolerance, each at its harder corner
+iref: all
+	$(SIM) tx_quadrants --corner slow_cold --at iref_ua=47.5
+	$(SIM) tx_quadrants --corner fast_hot --at iref_ua=52.5
+
+clean:
+	rm -rf build

@@ -1,0 +1,238 @@
+# ============================================================================
+# rf.py  Carrier figures of the transmitter benches
+# ============================================================================
+
+import os
+import sys
+import traceback
+
+import numpy as np
+
+from hydrac.segments import CARRIER_HZ, CODE_COLUMNS, PERIOD, describe, find_segments
+from hydrac.wave import MeasureError, read_wave
+
+# ----------------------------------------------------------------------------
+# Constants and benches
+# ----------------------------------------------------------------------------
+
+OMEGA      = 2 * np.pi * CARRIER_HZ
+LOAD_OHM   = 50.0
+SETTLE_DB  = 0.05
+SETTLE_DEG = 0.3
+SMALL_DB   = 20.0
+
+FULL_SCALE = (63, 63, True)
+
+BENCHES = {
+    "tx_quadrants": [(63, 63, True), (-63, 63, True), (-63, -63, True), (63, -63, True)],
+    "tx_modes":     [(63, 63, True), (63, 63, False), (0, 0, True)],
+    "tx_axes":      [(63, 0, True), (0, 63, True), (-63, 0, True), (0, -63, True), (63, 63, True)],
+}
+
+COMMON_COLUMNS = ["time", "rf", "vdd_src", "clk_code", "rst_n"] + CODE_COLUMNS
+SUPPLY_COLUMNS = ["i_vdd", "vpa_src", "i_vpa"]
+
+USAGE = ("usage: python3 -m hydrac.rf BENCH [WAVE]\n"
+         "       python3 -m hydrac.rf plot WAVE OUT.png [--bench NAME]")
+
+# ----------------------------------------------------------------------------
+# Window integrals
+# ----------------------------------------------------------------------------
+
+def window(time, value, start, stop):
+    first = np.searchsorted(time, start, side="right")
+    last = np.searchsorted(time, stop, side="left")
+    points = np.concatenate(([start], time[first:last], [stop]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[first:last], [np.interp(stop, time, value)]))
+    return points, samples
+
+
+def average(time, value, start, stop):
+    points, samples = window(time, value, start, stop)
+    return np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / (2 * (stop - start))
+
+
+def phasor(time, value, start, stop):
+    """Carrier phasor 2/T_w times the integral of x(t) exp(-j w t), by trapezoids on the simulator's own steps."""
+    points, samples = window(time, value, start, stop)
+    product = samples * np.exp(-1j * OMEGA * points)
+    return np.sum((product[1:] + product[:-1]) * np.diff(points)) / (stop - start)
+
+
+def settled_phasor(wave, segment, full_scale=None):
+    middle = segment.start + 2 * PERIOD
+    early = phasor(wave.time, wave["rf"], segment.start, middle)
+    late = phasor(wave.time, wave["rf"], middle, segment.stop)
+    carrier = (early + late) / 2
+    name = describe(segment.key)
+
+    # Near-zero carriers are judged against full scale, because their own phase is noise.
+    if full_scale is not None and abs(carrier) < abs(full_scale) * 10 ** (-SMALL_DB / 20):
+        drift = abs(late - early) / abs(full_scale)
+        if drift > 10 ** (SETTLE_DB / 20) - 1:
+            raise MeasureError(f"segment {name} is not settled: its carrier moves by {100 * drift:.3f}% of full "
+                               f"scale from the first to the last two periods of its window")
+        return carrier
+
+    if early == 0:
+        raise MeasureError(f"segment {name} has no carrier in the first half of its window")
+    ratio = late / early
+    with np.errstate(divide="ignore"):
+        drift_db = 20 * np.log10(abs(ratio))
+    drift_deg = np.degrees(np.angle(ratio))
+    if not (abs(drift_db) <= SETTLE_DB and abs(drift_deg) <= SETTLE_DEG):
+        raise MeasureError(f"segment {name} is not settled: its carrier moves {drift_db:+.3f} dB and "
+                           f"{drift_deg:+.3f} deg from the first to the last two periods of its window")
+    return carrier
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def decibels(name, numerator, denominator):
+    if not (numerator > 0 and denominator > 0 and np.isfinite(numerator) and np.isfinite(denominator)):
+        raise MeasureError(f"{name} has no finite value (ratio {numerator:g} to {denominator:g})")
+    return float(20 * np.log10(numerator / denominator))
+
+
+def dbm(name, carrier):
+    return decibels(name, abs(carrier), np.sqrt(2 * LOAD_OHM * 1e-3))
+
+
+def quadrant_figures(carriers):
+    turns = np.array([1, 1j, -1, -1j])
+    carriers = np.asarray(carriers)
+    centre = np.mean(carriers / turns)
+    error = np.max(np.abs(carriers - centre * turns))
+    return {
+        "pout_dbm":      min(dbm("pout_dbm", carrier) for carrier in carriers),
+        "quad_error_db": decibels("quad_error_db", error, abs(centre)),
+    }
+
+
+def supply_figures(wave, segment, carrier):
+    time = wave.time
+    core = average(time, wave["vdd_src"] * wave["i_vdd"], segment.start, segment.stop)
+    drain = average(time, wave["vpa_src"] * wave["i_vpa"], segment.start, segment.stop)
+    if not drain > 0:
+        raise MeasureError(f"drain supply delivers {drain * 1e3:g} mW at {describe(segment.key)}, "
+                           f"so drain efficiency is undefined")
+    output = abs(carrier) ** 2 / (2 * LOAD_OHM)
+    return {
+        "supply_mw":     float((core + drain) * 1e3),
+        "drain_eff_pct": float(100 * output / drain),
+    }
+
+
+def mode_figures(full, low, zero):
+    return {
+        "low_drop_db":   decibels("low_drop_db", abs(full), abs(low)),
+        "leakage_dbc":   decibels("leakage_dbc", abs(zero), abs(full)),
+        "pout_full_dbm": dbm("pout_full_dbm", full),
+        "pout_low_dbm":  dbm("pout_low_dbm", low),
+    }
+
+
+def axis_figures(i_positive, q_positive, i_negative, q_negative, both):
+    axis_i = (i_positive - i_negative) / 2
+    axis_q = (q_positive - q_negative) / 2
+    if axis_i == 0:
+        raise MeasureError("the I axis has no carrier, so I/Q balance is undefined")
+    ratio = axis_q / (1j * axis_i)
+    phase = float(np.degrees(np.angle(ratio)))
+    if phase <= -180:
+        phase += 360
+    return {
+        "irr_db":              decibels("irr_db", abs(1 + ratio), abs(1 - ratio)),
+        "gain_imbalance_db":   decibels("gain_imbalance_db", abs(ratio), 1),
+        "phase_imbalance_deg": phase,
+        "superposition_db":    decibels("superposition_db", abs(i_positive + q_positive), abs(both)),
+    }
+
+
+def measure(bench, wave):
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
+    wave.require(COMMON_COLUMNS + (SUPPLY_COLUMNS if bench == "tx_quadrants" else []))
+
+    # last segment of each code
+    segments = {segment.key: segment for segment in find_segments(wave)}
+    codes = BENCHES[bench]
+    for key in codes:
+        if key not in segments:
+            raise MeasureError(f"{wave.path}: bench {bench} has no segment at code {describe(key)}")
+
+    full_scale = settled_phasor(wave, segments[FULL_SCALE])
+    carriers = [full_scale if key == FULL_SCALE else settled_phasor(wave, segments[key], full_scale)
+                for key in codes]
+
+    if bench == "tx_quadrants":
+        figures = quadrant_figures(carriers)
+        figures.update(supply_figures(wave, segments[FULL_SCALE], full_scale))
+    elif bench == "tx_modes":
+        figures = mode_figures(*carriers)
+    else:
+        figures = axis_figures(*carriers)
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} has no finite value")
+    return figures
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def measure_command(arguments):
+    if len(arguments) not in (1, 2):
+        raise MeasureError(f"expected a bench and an optional waveform path\n{USAGE}")
+    if len(arguments) == 2:
+        path = arguments[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
+    else:
+        raise MeasureError("SIGNOFF_DIR is not set and no waveform path was given")
+    bench = arguments[0]
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})\n{USAGE}")
+    return measure(bench, read_wave(path))
+
+
+def plot_command(arguments):
+    arguments = list(arguments)
+    bench = None
+    if "--bench" in arguments:
+        option = arguments.index("--bench")
+        if option + 1 >= len(arguments):
+            raise MeasureError(f"--bench needs a name\n{USAGE}")
+        bench = arguments[option + 1]
+        del arguments[option:option + 2]
+    if len(arguments) != 2:
+        raise MeasureError(f"plot expects a waveform and an output file\n{USAGE}")
+
+    from hydrac.plot import write_spectrum
+    write_spectrum(read_wave(arguments[0]), arguments[1], bench)
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    try:
+        if arguments[:1] == ["plot"]:
+            plot_command(arguments[1:])
+        else:
+            figures = measure_command(arguments)
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}")
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # A crash must still read as a refusal, with its traceback after it.
+        print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
+        traceback.print_exc(file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
