@@ -7,6 +7,10 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hydrac.toml
 SIM     := $(SIGNOFF) sim $(CONFIG)
 
+# One transmitter run holds 2.9 GB, most of it the kit's binned models copied
+# into every device, so parallel runs are limited by memory as well as cores.
+JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]); print(max(1, min(os.cpu_count(), kb // (3300 * 1024))))")
+
 .PHONY: all tx test pytest signoff design balun supply cascode offsets iref clean
 
 all: build/rtl/hydrac_decoder.vvp
@@ -33,7 +37,7 @@ signoff: all
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	    $(SIGNOFF) run -j $(JOBS) $$config | tee build/signoff_$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 

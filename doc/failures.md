@@ -13,3 +13,9 @@ Fix: the four-unit vbias diode carries a native nfet_03v3_nvt above it, which ho
 The first timing run of both arrays, the bias and the balun took 868 s for 20 ns. The deck asked for a 5 ps print step, which ngspice also takes as its largest internal step, and it ran the default Sparse solver on 19,400 equations.
 
 Fix: a 50 ps print step, so that the time step follows the truncation error alone, and KLU through the configuration's spice options. The same circuit then ran at 7 s per ns.
+
+## 3. ngspice killed by the kernel with nine runs in parallel
+
+Nine transmitter runs at once ended with one ngspice killed for lack of memory. Each run holds 2.9 GB, because ngspice copies the kit's binned model cards into every device instance, and nine runs asked for 26 GB of the machine's 24 GB.
+
+Fix: the Makefile passes `-j` to `signoff run` as the smaller of the core count and the free memory over 3.3 GB, six on this machine.
