@@ -75,7 +75,8 @@ rbit src pin 50
 * bit n of a magnitude m is floor(m/2^n) - 2 floor(m/2^(n+1)).
 .subckt code_source ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0 rng
 + t_first=0 i1=0 i2=0 i3=0 i4=0 i5=0 q1=0 q2=0 q3=0 q4=0 q5=0 r1=1 r2=1 r3=1 r4=1 r5=1
-.param t1 = {t_first - code_lead*t_code}
+.param t_lead = {code_lead*t_code}
+.param t1 = {t_first - t_lead}
 .param t2 = {t1 + t_segment}
 .param t3 = {t2 + t_segment}
 .param t4 = {t3 + t_segment}
