@@ -97,7 +97,7 @@ The budgets of the architecture are compared below with what was measured. The C
 | CPU seconds per simulated ns, tx_quadrants | 10 min a deck | 14.3 s/ns at typical, 11.4 s/ns at slow_cold (139 ns of simulated time, 33 and 26 min) | signoff sim, commit f676ea9 |
 | Transistors in a transmitter deck | about 4,100 | 3,781 (clock generator 239, arrays 2 x 1,751) | counted from the netlist of that run |
 | Memory of one ngspice run | | 2.9 GB | same run |
-| Whole sign-off run | 45 min on 8 cores | WHOLE_RUN | CI_RUN |
+| Whole sign-off run | 45 min on 8 cores | not yet measured | |
 | Supply power at typical | 40 mW | 39.4 mW | tx_quadrants |
 | Drain swing at fast_hot | at most 0.85 V a side | cell current 221 uA, about 0.9 V a side | cascode_op, array_codes |
 
