@@ -4,11 +4,10 @@
 
 import os
 import sys
-import traceback
 
 import numpy as np
 
-from hydrac.wave import MeasureError, read_wave
+from hydrac.wave import MeasureError, read_wave, run_command
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -163,19 +162,7 @@ def wave_path(arguments):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    try:
-        figures = measure(wave_path(arguments))
-    except MeasureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        # A crash must still read as a refusal, with its traceback after it.
-        print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
-        traceback.print_exc(file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_command(lambda: measure(wave_path(arguments)))
 
 
 if __name__ == "__main__":

@@ -4,12 +4,11 @@
 
 import os
 import sys
-import traceback
 
 import numpy as np
 
 from hydrac.segments import CARRIER_HZ, CODE_COLUMNS, PERIOD, describe, find_segments
-from hydrac.wave import MeasureError, read_wave
+from hydrac.wave import MeasureError, read_wave, run_command
 
 # ----------------------------------------------------------------------------
 # Constants and benches
@@ -216,22 +215,9 @@ def plot_command(arguments):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    try:
-        if arguments[:1] == ["plot"]:
-            plot_command(arguments[1:])
-        else:
-            figures = measure_command(arguments)
-            for name, value in figures.items():
-                print(f"{name} = {value:.4f}")
-    except MeasureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        # A crash must still read as a refusal, with its traceback after it.
-        print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
-        traceback.print_exc(file=sys.stderr)
-        return 1
-    return 0
+    if arguments[:1] == ["plot"]:
+        return run_command(lambda: plot_command(arguments[1:]))
+    return run_command(lambda: measure_command(arguments))
 
 
 if __name__ == "__main__":

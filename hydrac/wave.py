@@ -5,6 +5,9 @@
 import io
 import warnings
 
+import sys
+import traceback
+
 import numpy as np
 
 
@@ -115,3 +118,20 @@ def _bad_row(path, body, first_number, width):
             if not _is_number(token):
                 return f"{path}: line {number} holds '{token}', which is not a number"
     return f"{path}: data rows cannot be read"
+
+
+def run_command(action):
+    """Print the figures that action() returns as name = value lines, or refuse with Error: and exit 1."""
+    try:
+        figures = action()
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # A crash must still read as a refusal, with its traceback after it.
+        print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
+        traceback.print_exc(file=sys.stderr)
+        return 1
+    for name, value in (figures or {}).items():
+        print(f"{name} = {value:.4f}")
+    return 0

@@ -2,9 +2,6 @@
 # test_array_codes.py  Array code currents, linearity and refusals
 # ============================================================================
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,29 +10,18 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
+from command_line import FIGURE, assert_refused, garble, run_module
+
 from array_codes_waves import (CODES, T_STEP, UNIT, odd_cell_currents, row_slip_cells, staircase,
                                unit_currents, write_wave)
 from hydrac.array_codes import code_currents, linearity, main, measure
 from hydrac.wave import MeasureError
 
-ROOT   = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NAMES  = ["array_inl_lsb", "array_dnl_lsb", "array_lsb_ua", "array_full_ua"]
 
 
 def run_array_codes(*arguments, directory=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, "-m", "hydrac.array_codes", *map(str, arguments)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
-
-
-def assert_refused(result, message):
-    assert result.returncode != 0
-    assert result.stderr.startswith("Error:")
-    assert message in result.stderr
-    assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
+    return run_module("hydrac.array_codes", *arguments, directory=directory)
 
 
 def wave_file(tmp_path, currents, name="array_codes.txt", **options):
@@ -156,10 +142,8 @@ def test_cli_takes_an_explicit_path(tmp_path, capsys, monkeypatch):
 # Refusals
 # ----------------------------------------------------------------------------
 
-def garble(path):
-    lines = path.read_text().splitlines()
-    lines[300] = lines[300].replace("e-", "x-", 1)
-    path.write_text("\n".join(lines) + "\n")
+def garble_row(path):
+    garble(path, 300)
 
 
 def cut_last_step(path):
@@ -186,7 +170,7 @@ def flat_current(path):
 BROKEN = {
     "missing":   (lambda path: path.unlink(),       "cannot read waveform"),
     "empty":     (lambda path: path.write_text(""), "empty waveform file"),
-    "garbled":   (garble,                           "line 301 holds"),
+    "garbled":   (garble_row,                           "line 301 holds"),
     "truncated": (cut_last_step,                    "code 63 is held for"),
     "forty":     (cut_to_forty_steps,               "stops at code 39"),
     "column":    (drop_staircase,                   "missing column code"),

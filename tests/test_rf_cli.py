@@ -3,8 +3,6 @@
 # ============================================================================
 
 import math
-import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +13,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
+from command_line import FIGURE, assert_refused, garble, run_module
+
 import rf_waves
 from rf_waves import BENCH_CODES, COLUMNS, QUADRANT_CODES, bench_wave, write_wave
 from hydrac.plot import spectrum
@@ -22,8 +22,6 @@ from hydrac.rf import main, measure
 from hydrac.segments import find_segments
 from hydrac.wave import MeasureError, read_wave
 
-ROOT   = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 EXPECTED = {
     "tx_quadrants": {"pout_dbm", "quad_error_db", "supply_mw", "drain_eff_pct"},
@@ -33,18 +31,7 @@ EXPECTED = {
 
 
 def run_rf(*arguments, directory=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, "-m", "hydrac.rf", *map(str, arguments)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
-
-
-def assert_refused(result, message):
-    assert result.returncode != 0
-    assert result.stderr.startswith("Error:")
-    assert message in result.stderr
-    assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
+    return run_module("hydrac.rf", *arguments, directory=directory)
 
 
 def run_main(arguments, capsys):
@@ -110,10 +97,8 @@ def test_columns_in_any_order_with_extras(tmp_path):
 # Refusals
 # ----------------------------------------------------------------------------
 
-def garble(path):
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace("e-", "x-", 1)
-    path.write_text("\n".join(lines) + "\n")
+def garble_row(path):
+    garble(path, 40)
 
 
 def shorten(path):
@@ -135,7 +120,7 @@ def truncate(path):
 BROKEN = {
     "missing":   (lambda path: path.unlink(),                 "cannot read waveform",  True),
     "empty":     (lambda path: path.write_text(""),           "empty waveform file",   True),
-    "garbled":   (garble,                                     "line 41 holds",         True),
+    "garbled":   (garble_row,                                     "line 41 holds",         True),
     "column":    (drop_column,                                "missing column i_vpa",  True),
     "no_rows":   (lambda path: path.write_text(" time rf\n"), "fewer than two rows",   False),
     "short_row": (shorten,                                    "line 41 has 22 values", False),
