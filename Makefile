@@ -56,10 +56,12 @@ cascode:
 	$(SIM) cascode_op --corner slow_cold
 	$(SIM) cascode_op --corner fast_hot
 
+# Code edges at four leads before the capture edge. The capture moves to the
+# second clk_code edge after reset, so that the longest lead still falls
+# after reset.
 offsets: all
-	@for lead in 0.125 0.375 0.625 0.875; do \
-	    $(SIM) tx_modes --corner typical --at code_lead=$$lead || exit 1; \
-	done
+	$(SIM) tx_modes --corner typical --samples 0 -j $(JOBS) \
+	    --at code_lead=0.125,0.375,0.625,0.875 --at t_capture=19.15e-9
 
 # iref at the ends of its 5 % tolerance, each at its harder corner
 iref: all

@@ -3,7 +3,8 @@
 * ============================================================================
 * Windings have a Q of 10 at the carrier (series loss resistors). The two
 * primary halves couple by 0.95 and each couples to the secondary by 0.9.
-* Values come from balun_ac, tuned with the drain capacitance of hydrac_top.
+* Values were solved for 200 ohm with 2.9 pF on each drain and are checked
+* with the core's own drains by balun_ac.
 
 .param f_carrier = 433.92e6
 .param balun_q   = 10

@@ -8,8 +8,9 @@
 * ----------------------------------------------------------------------------
 * iref input and times-four mirror up to 200 uA
 * ----------------------------------------------------------------------------
-* Long channels keep the mirror ratio within a few percent over the corners,
-* where the mirror drains sit 0.3 V apart.
+* Long channels and the native cascodes keep the ratio within a few percent
+* over the corners. The native devices hold the unit drains near 0.45 V
+* whatever the pfet diode does at the other end.
 XMXI  iref  iref xin vss sky130_fd_pr__nfet_03v3_nvt w=4.0 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMIN  xin   iref vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMC   pbias iref y   vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.6 ad=4.64 as=4.64 pd=32.6 ps=32.6
@@ -27,8 +28,10 @@ XMPM2 vbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1.0 ad=43.5 as=43.5 pd
 * ----------------------------------------------------------------------------
 * Main vbias diode, four tail-finger units at 200 uA
 * ----------------------------------------------------------------------------
-* Four times the current of iref lowers 1/gm to about 500 ohm, so that
-* vbias recovers from a range change within a few ns.
+* Four times the current of iref lowers 1/gm to about 500 ohm. The native
+* device holds the unit drains near 0.4 V, where the tails sit, instead of
+* at vbias, which removes most of the length-modulation error. With 50 pF on
+* the three nodes vbias still recovers with about 25 ns after a step.
 XMX  vbias vbias xd vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMD1 xd vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMD2 xd vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58

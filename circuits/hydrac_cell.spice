@@ -27,7 +27,7 @@ XMINN  gn  gnb  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd
 * ----------------------------------------------------------------------------
 * Switches and cascodes
 * ----------------------------------------------------------------------------
-* Switch in triode at 200 uA with about 60 mV across it at slow_cold.
+* Switch in triode at 200 uA with about 70 mV across it at slow_cold.
 XMSP csp gp tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSN csn gn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -39,7 +39,8 @@ XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=9.6 as=14.
 * ----------------------------------------------------------------------------
 * Tail, four fingers of 50 uA
 * ----------------------------------------------------------------------------
-* Long fingers for matching and output resistance, about 0.2 V of overdrive.
+* About 0.15 V of overdrive at 50 uA, so a finger stays saturated with the
+* 0.36 V that slow_cold leaves it.
 XMT0 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT1 f1   vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT2 f2   vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
