@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hydrac.toml
 SIM     := $(SIGNOFF) sim $(CONFIG)
 
-# One transmitter run holds 2.9 GB, most of it the kit's binned models copied
+# One transmitter run holds 2.85 GB, most of it the kit's binned models copied
 # into every device, so parallel runs are limited by memory as well as cores.
-JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]); print(max(1, min(os.cpu_count(), kb // (3300 * 1024))))")
+JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]); print(max(1, min(os.cpu_count(), kb // (3000 * 1024))))")
 
 .PHONY: all tx test pytest signoff design balun supply cascode offsets iref clean
 

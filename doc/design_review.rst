@@ -97,7 +97,8 @@ covers it.
        push the drain swing past 0.85 V at fast_hot.
      - serious
      - iref carries a tolerance of plus or minus 5 % in the port table,
-       which the chip's bias block must meet. The corner runs at its ends
-       are listed in signoff/pending until they pass.
+       which the chip's bias block must meet. The nominal current was kept,
+       because slow_cold at 47.5 uA still gives 7.37 dBm. The drain swing at
+       fast_hot (about 0.9 V a side at 50 uA) stays open for the corner step.
      - ``make iref`` (tx_quadrants at slow_cold with 47.5 uA and at
-       fast_hot with 52.5 uA).
+       fast_hot with 52.5 uA, where the quadrant error is -37.0 dB).

@@ -57,22 +57,25 @@ The ports of hydrac_top are listed below. Codes are sign-magnitude, bit 6 is the
 
 ## 3 Results
 
-The figures below come from the schematic (every block as transistors, estimated wire loads, the decoder as RTL), simulated by `signoff sim signoff/hydrac.toml BENCH --corner typical` on commit f676ea9, whose decks held reset for 20 ns instead of the present 5 ns. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. The figures at slow_cold and fast_hot, and the mismatch samples, are in the log of the whole sign-off run that CI makes.
+The figures below come from the schematic: every block as transistors with estimated wire loads, and the decoder as RTL. They were printed by the whole `signoff run` of commit 8bf406a that `.ci/run` made on this machine. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
 
-| Row | Figure | Limit | Typical | Source |
-|---|---|---|---|---|
-| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 8.69 dBm | schematic |
-| supply_power | tx_quadrants.supply_mw | at most 50 mW | 39.4 mW | schematic |
-| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -39.0 dB | schematic |
-| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % | 26.1 %, missed | schematic |
-| image_rejection | tx_axes.irr_db | at least 30 dBc | 51.0 dBc | schematic |
-| (information) | tx_axes.gain_imbalance_db, phase_imbalance_deg | | -0.020 dB, 0.30 deg | schematic |
-| (information) | tx_axes.superposition_db | | 0.20 dB | schematic |
-| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.51 dB | schematic |
-| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -72.4 dBc | schematic |
-| array_inl (own row) | array_codes.array_inl_lsb | at most 0.5 LSB | 0.0001 LSB | schematic, no mismatch |
+| Row | Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 8.68 | 7.73 | 9.38 |
+| supply_power | tx_quadrants.supply_mw | at most 50 mW at typical | 39.4 | 31.3 | 48.7 |
+| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -38.8 | -38.9 | -38.0 |
+| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 26.1, missed | 26.4 | 25.0 |
+| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.52 | 12.39 | 12.50 |
+| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -85.6 | -76.3 | -80.5 |
+| image_rejection | tx_axes.irr_db | at least 30 dBc | 51.6 | 53.7 | 56.3 |
+| (information) | tx_axes.gain_imbalance_db | | -0.018 | -0.035 | -0.026 |
+| (information) | tx_axes.phase_imbalance_deg | | 0.28 | 0.05 | 0.04 |
+| (information) | tx_axes.superposition_db | | 0.20 | 0.19 | 0.28 |
+| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 44.3 (8 samples from 44.3 to 53.0) | | |
+| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 44.3, met | | |
+| array_inl (own row) | array_codes.array_inl_lsb | at most 0.5 LSB | 0.0001 | 0.0001 | 0.0001 |
 
-The design runs below are make targets. Each was run once at the corner given, on the same commit.
+The design runs below are make targets, each run once at the corner given.
 
 | Run | Corner | Figures |
 |---|---|---|
@@ -80,28 +83,30 @@ The design runs below are make targets. Each was run once at the corner given, o
 | make supply (supply_ac) | typical | peak supply impedance 5.91 ohm at 628 MHz (limit 6.3 ohm) |
 | make cascode (cascode_op) | slow_cold | cascode source 0.428 V (limit at least 0.35 V), cell 191 uA |
 | make cascode (cascode_op) | fast_hot | cascode Vds - Vdsat 0.051 V at a 0.85 V trough, cell 221 uA |
-| array_codes | typical, slow_cold, fast_hot | full scale 13.21, 12.11 and 13.99 mA; INL and DNL 0.0001 LSB |
 | clkgen_tb | typical | pulse widths 576 to 578 ps (25 %), quadrature error 0.07 deg in every sign state |
 | clkgen_tb, fclk = 2.26 GHz | slow_cold | counter divides correctly, quadrature error 0.12 deg |
-| make offsets (tx_modes, four code leads) | typical | not run yet, listed in signoff/pending |
-| make iref (iref at 47.5 and 52.5 uA) | slow_cold, fast_hot | not run yet, listed in signoff/pending |
+| make offsets (tx_modes with the code edge 0.125, 0.375, 0.625 and 0.875 of a clk_code period before capture) | typical | low_drop_db 12.521, 12.517, 12.531 and 12.531 dB; full-range carrier 8.851, 8.854, 8.845 and 8.856 dBm; all within 0.02 dB. The first two captured at the first clk_code edge after reset (commit ffdf340), the last two at the second (the present target), because a lead of 0.625 or more fell inside reset at the first edge. |
+| make iref, iref 47.5 uA | slow_cold | pout 7.37 dBm, quadrant error -37.7 dB |
+| make iref, iref 52.5 uA | fast_hot | pout 9.64 dBm, quadrant error -37.0 dB, supply 50.0 mW |
+
+The runs of balun_ac, supply_ac, cascode_op and clkgen_tb were made on commit f676ea9, the others on commit 8bf406a or later, whose decks are the same but for comments.
 
 The spectrum of the main job (`make tx`) at (63,63) shows the carrier at 8.8 dBm, the third harmonic 20 dB below it and every other product more than 40 dB below it.
 
 ## 4 Budgets
 
-The budgets of the architecture are compared below with what was measured. The CPU figures were taken with six to eight ngspice runs sharing the machine's eight cores, so they read high.
+The budgets of the architecture are compared below with what was measured. The CPU figures come from the same sign-off run, in which seven ngspice runs shared the machine's eight cores, so they read somewhat high.
 
 | Quantity | Budget | Measured | Run |
 |---|---|---|---|
-| CPU seconds per simulated ns, tx_quadrants | 10 min a deck | 14.3 s/ns at typical, 11.4 s/ns at slow_cold (139 ns of simulated time, 33 and 26 min) | signoff sim, commit f676ea9 |
+| CPU per simulated ns, tx_quadrants | 10 min a deck | 15.1 s/ns at typical and 12.9 s/ns at slow_cold, 30 and 26 min for 121 ns | signoff run, commit 8bf406a |
 | Transistors in a transmitter deck | about 4,100 | 3,781 (clock generator 239, arrays 2 x 1,751) | counted from the netlist of that run |
-| Memory of one ngspice run | | 2.9 GB | same run |
-| Whole sign-off run | 45 min on 8 cores | not yet measured | |
+| Memory of one ngspice run | | 2.85 GB | same run |
+| Whole sign-off run | 45 min on 8 cores, 200 CPU min | 127 min and 535 CPU min, with `-j 5` and two or three other ngspice runs on the machine | same run |
 | Supply power at typical | 40 mW | 39.4 mW | tx_quadrants |
 | Drain swing at fast_hot | at most 0.85 V a side | cell current 221 uA, about 0.9 V a side | cascode_op, array_codes |
 
-A transmitter deck overruns its budget of 10 minutes by a factor of two to three. The decks now hold reset for 5 ns, which takes 18 ns off every deck, and run ngspice with KLU, device bypass and a relative tolerance of 2e-3.
+A transmitter deck overruns its budget of 10 minutes by a factor of two to three, and the whole run overruns its budget too. The decks hold reset for 5 ns and run ngspice with KLU, device bypass and a relative tolerance of 2e-3. A relative tolerance of 3e-3 took a further 21 % off tx_axes at typical but moved its image rejection from 51.6 to 53.9 dBc, so it was not taken.
 
 ## 5 Use
 

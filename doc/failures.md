@@ -18,4 +18,10 @@ Fix: a 50 ps print step, so that the time step follows the truncation error alon
 
 Nine transmitter runs at once ended with one ngspice killed for lack of memory. Each run holds 2.9 GB, because ngspice copies the kit's binned model cards into every device instance, and nine runs asked for 26 GB of the machine's 24 GB.
 
-Fix: the Makefile passes `-j` to `signoff run` as the smaller of the core count and the free memory over 3.3 GB, six on this machine.
+Fix: the Makefile passes `-j` to `signoff run` as the smaller of the core count and the free memory over 3.0 GB, seven on this machine with nothing else running.
+
+## 4. Code-edge offsets of 0.625 and 0.875 found no full-code segment
+
+With reset shortened to 5 ns, a code edge 0.625 or 0.875 of a clk_code period ahead of the first capture fell while reset was still asserted. The measurement counts only code changes after reset, so tx_modes had no (63,63) segment and refused every figure.
+
+Fix: `make offsets` captures at the second clk_code edge after reset (t_capture = 19.15 ns), which leaves every lead after reset.
