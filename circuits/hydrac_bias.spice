@@ -19,7 +19,9 @@ XMU2  y     iref vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=
 XMU3  y     iref vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMU4  y     iref vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* pfet diode and its copy, two 100 uA halves each
+* pfet diode and its copy, two 100 uA halves each. At l = 1 um the copy
+* holds the ratio although its drain sits 0.4 V from the diode's, and the
+* width keeps the diode node above 0.37 V at slow_cold for the cascode below.
 XMPD1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1.0 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XMPD2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1.0 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XMPM1 vbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1.0 ad=43.5 as=43.5 pd=300.6 ps=300.6

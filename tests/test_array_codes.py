@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
-from command_line import FIGURE, assert_refused, garble, run_module
+from command_line import assert_refused, garble, printed_figures, run_module
 
 from array_codes_waves import (CODES, T_STEP, UNIT, odd_cell_currents, row_slip_cells, staircase,
                                unit_currents, write_wave)
@@ -121,12 +121,7 @@ def test_small_tail_is_accepted(tmp_path):
 def test_cli_prints_the_figures(tmp_path):
     wave_file(tmp_path, unit_currents(row_slip_cells()))
     result = run_array_codes(directory=tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, line
-        figures[match.group(1)] = float(match.group(2))
+    figures = printed_figures(result)
     assert list(figures) == NAMES
     assert figures["array_inl_lsb"] == pytest.approx(7, abs=1e-3)
 

@@ -13,7 +13,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
-from command_line import FIGURE, assert_refused, garble, run_module
+from command_line import FIGURE, assert_refused, garble, printed_figures, run_module
 
 import rf_waves
 from rf_waves import BENCH_CODES, COLUMNS, QUADRANT_CODES, bench_wave, write_wave
@@ -63,12 +63,7 @@ def bench_file(bench_files, tmp_path):
 def test_cli_prints_parsable_figures(tmp_path, bench_file, bench):
     bench_file(bench)
     result = run_rf(bench, directory=tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, line
-        figures[match.group(1)] = float(match.group(2))
+    figures = printed_figures(result)
     assert set(figures) == EXPECTED[bench]
     assert all(math.isfinite(value) for value in figures.values())
 

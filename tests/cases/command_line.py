@@ -31,3 +31,14 @@ def garble(path, line):
     lines = path.read_text().splitlines()
     lines[line] = lines[line].replace("e-", "x-", 1)
     path.write_text("\n".join(lines) + "\n")
+
+
+def printed_figures(result):
+    """The name = value lines of a passing run, in order; any other line fails."""
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, line
+        figures[match.group(1)] = float(match.group(2))
+    return figures

@@ -91,7 +91,7 @@ The design runs below are make targets, each run once at the corner given.
 
 The runs of balun_ac, supply_ac, cascode_op and clkgen_tb were made on commit f676ea9, the others on commit 8bf406a or later, whose decks are the same but for comments.
 
-The spectrum of the main job (`make tx`) at (63,63) shows the carrier at 8.8 dBm, the third harmonic 20 dB below it and every other product more than 40 dB below it.
+The spectrum that the main job (`make tx`) wrote from its run on commit f676ea9 shows, at (63,63), the carrier at 8.8 dBm, the third harmonic 20 dB below it and every other product more than 40 dB below it.
 
 ## 4 Budgets
 
