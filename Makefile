@@ -11,7 +11,7 @@ SIM     := $(SIGNOFF) sim $(CONFIG)
 # into every device, so parallel runs are limited by memory as well as cores.
 JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]); print(max(1, min(os.cpu_count(), kb // (3000 * 1024))))")
 
-.PHONY: all tx test pytest signoff design balun supply cascode offsets iref clean
+.PHONY: all deps tx test pytest signoff design balun supply cascode offsets iref settle superposition bias clean
 
 all: build/rtl/hydrac_decoder.vvp
 
@@ -20,15 +20,19 @@ include rtl/rtl.mk
 # ----------------------------------------------------------------------------
 # Main job: the transmitter at typical, figures and spectrum
 # ----------------------------------------------------------------------------
-tx: all
+tx: deps all
 	$(SIM) tx_quadrants --corner typical
-	$(PYTHON) -m hydrac.rf plot build/signoff/hydrac.sim.tx_quadrants/spec/tx_quadrants/typical/wave.txt \
+	$(PYTHON) -m hydrac.plot build/signoff/hydrac.sim.tx_quadrants/spec/tx_quadrants/typical/wave.txt \
 	    build/tx_quadrants_spectrum.png --bench tx_quadrants
+
+# Python packages that the measurement imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: pytest signoff
+test: deps pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,7 +48,7 @@ signoff: all
 # ----------------------------------------------------------------------------
 # Design runs, recorded in doc/design_runs.md
 # ----------------------------------------------------------------------------
-design: balun supply cascode offsets iref
+design: balun supply cascode offsets iref settle superposition bias
 
 balun:
 	$(SIM) balun_ac --corner typical
@@ -67,6 +71,18 @@ offsets: all
 iref: all
 	$(SIM) tx_quadrants --corner slow_cold --at iref_ua=47.5
 	$(SIM) tx_quadrants --corner fast_hot --at iref_ua=52.5
+
+# Turn-on and one 90-degree step, each held 24 periods, at every corner
+settle: all
+	$(SIM) tx_settle --corner typical,slow_cold,fast_hot -j $(JOBS)
+
+# Axis codes against full code, |P(63,0) + P(0,63)| / |P(63,63)|
+superposition: all
+	$(SIM) tx_superposition --corner typical,slow_cold,fast_hot -j $(JOBS)
+
+# Path isolation and settling of the bias filters
+bias:
+	$(SIM) bias_ac --corner typical,slow_cold,fast_hot
 
 clean:
 	rm -rf build

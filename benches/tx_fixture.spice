@@ -15,7 +15,7 @@
 .param t_carrier = {1/433.92e6}
 .param t_clk     = {t_carrier/4}
 .param t_code    = {4*t_carrier}
-.param t_segment = {3*t_code}
+.param t_segment = {hold_codes*t_code}
 .param t_reset   = 5n
 .param t_edge    = 100p
 .param code_lead = 0.5

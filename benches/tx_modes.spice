@@ -2,60 +2,23 @@
 * ============================================================================
 * tx_modes.spice  full and low range at full code, and leakage at zero
 * ============================================================================
-* Each segment holds its code for 12 carrier periods from its capture edge.
+* Each segment holds its code for hold_codes clk_code periods from its
+* capture edge.
 * The figures come from python3 -m hydrac.rf on the waveform written here.
 .include tx_fixture.spice
 
 * ----------------------------------------------------------------------------
 * Segments
 * ----------------------------------------------------------------------------
-* first clk_code rise after reset, from the counter start state below
+* first clk_code rise after reset, from the counter start state in tx_run
 .param t_capture = 9.93n
 .param seg1_i = 63   seg1_q = 63   seg1_r = 1
 .param seg2_i = 63   seg2_q = 63   seg2_r = 0
 .param seg3_i = 0    seg3_q = 0    seg3_r = 1
 .param seg4_i = 0    seg4_q = 0    seg4_r = 1
 .param seg5_i = 0    seg5_q = 0    seg5_r = 1
-.param t_stop = {t_capture + 2*t_segment + 12*t_carrier + 0.2n}
+.param hold_codes = 3
+.param t_stop = {t_capture + 3*t_segment + 0.2n}
 
-* ----------------------------------------------------------------------------
-* Counter start state
-* ----------------------------------------------------------------------------
-* The flip-flop outputs are dynamic while the clock is low, so the start
-* state is set here and never left to the operating point.
-.ic v(xtop.xclk.ph0_n)={vdd} v(xtop.xclk.ph90_n)={vdd} v(xtop.xclk.ph180_n)=0 v(xtop.xclk.ph270_n)=0
-.ic v(xtop.xclk.code1)=0 v(xtop.xclk.code2)=0
-
-* ----------------------------------------------------------------------------
-* Run and waveform
-* ----------------------------------------------------------------------------
-.tran 50p {t_stop}
-.control
-set wr_singlescale
-set wr_vecnames
-save rf vdd_src vdd out_p out_n vpa_src ct clk_code rst_n range_full vvdd#branch vvpa#branch
-+ code_i6 code_i5 code_i4 code_i3 code_i2 code_i1 code_i0
-+ code_q6 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
-run
-let i_vdd = -i(vvdd)
-let i_vpa = -i(vvpa)
-let ci6 = v(code_i6)
-let ci5 = v(code_i5)
-let ci4 = v(code_i4)
-let ci3 = v(code_i3)
-let ci2 = v(code_i2)
-let ci1 = v(code_i1)
-let ci0 = v(code_i0)
-let cq6 = v(code_q6)
-let cq5 = v(code_q5)
-let cq4 = v(code_q4)
-let cq3 = v(code_q3)
-let cq2 = v(code_q2)
-let cq1 = v(code_q1)
-let cq0 = v(code_q0)
-wrdata wave.txt rf vdd_src i_vdd vpa_src i_vpa clk_code rst_n range_full
-+ ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0
-rusage totiter traniter tranpoints trantime
-quit
-.endc
+.include tx_run.spice
 .end

@@ -40,15 +40,13 @@ XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=9.6 as=14.
 * Tail, four fingers of 50 uA
 * ----------------------------------------------------------------------------
 * About 0.15 V of overdrive at 50 uA, so a finger stays saturated with the
-* 0.36 V that slow_cold leaves it.
-XMT0 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT1 f1   vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2 f2   vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3 f3   vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.36 V that slow_cold leaves it. Fingers 1 to 3 are one three-finger device
+* behind one range switch, which keeps the low range at one finger in four
+* with four transistors fewer a cell.
+XMT0 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT1 f1   vbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.35 nf=3 ad=4.35 as=4.35 pd=11.74 ps=11.74
 
-* Range switches, low range keeps finger 0 alone (-12.04 dB).
-XMR1 tail range f1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMR2 tail range f2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMR3 tail range f3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* range switch, low range keeps finger 0 alone (-12.04 dB)
+XMR1 tail range f1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=3 ad=1.31 as=1.31 pd=6.04 ps=6.04
 
 .ends hydrac_cell

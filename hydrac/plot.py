@@ -2,11 +2,15 @@
 # plot.py  Output spectrum of a transmitter bench
 # ============================================================================
 
+import sys
+
 import numpy as np
 
 from hydrac.rf import FULL_SCALE, LOAD_OHM
 from hydrac.segments import CARRIER_HZ, PERIOD, WINDOW_PERIODS, describe, find_segments
-from hydrac.wave import MeasureError
+from hydrac.wave import MeasureError, read_wave, run_command
+
+USAGE = "usage: python3 -m hydrac.plot WAVE OUT.png [--bench NAME]"
 
 POINTS    = 256
 HARMONICS = 5
@@ -57,3 +61,30 @@ def write_spectrum(wave, path, bench=None):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def plot_command(arguments):
+    arguments = list(arguments)
+    bench = None
+    if "--bench" in arguments:
+        option = arguments.index("--bench")
+        if option + 1 >= len(arguments):
+            raise MeasureError(f"--bench needs a name\n{USAGE}")
+        bench = arguments[option + 1]
+        del arguments[option:option + 2]
+    if len(arguments) != 2:
+        raise MeasureError(f"expected a waveform and an output file\n{USAGE}")
+    write_spectrum(read_wave(arguments[0]), arguments[1], bench)
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    return run_command(lambda: plot_command(arguments))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

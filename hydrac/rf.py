@@ -25,14 +25,14 @@ FULL_SCALE = (63, 63, True)
 BENCHES = {
     "tx_quadrants": [(63, 63, True), (-63, 63, True), (-63, -63, True), (63, -63, True)],
     "tx_modes":     [(63, 63, True), (63, 63, False), (0, 0, True)],
-    "tx_axes":      [(63, 0, True), (0, 63, True), (-63, 0, True), (0, -63, True), (63, 63, True)],
+    "tx_axes":          [(63, 0, True), (0, 63, True)],
+    "tx_superposition": [(63, 0, True), (0, 63, True), (63, 63, True)],
 }
 
 COMMON_COLUMNS = ["time", "rf", "vdd_src", "clk_code", "rst_n"] + CODE_COLUMNS
 SUPPLY_COLUMNS = ["i_vdd", "vpa_src", "i_vpa"]
 
-USAGE = ("usage: python3 -m hydrac.rf BENCH [WAVE]\n"
-         "       python3 -m hydrac.rf plot WAVE OUT.png [--bench NAME]")
+USAGE = "usage: python3 -m hydrac.rf BENCH [WAVE]"
 
 # ----------------------------------------------------------------------------
 # Window integrals
@@ -132,12 +132,11 @@ def mode_figures(full, low, zero):
     }
 
 
-def axis_figures(i_positive, q_positive, i_negative, q_negative, both):
-    axis_i = (i_positive - i_negative) / 2
-    axis_q = (q_positive - q_negative) / 2
-    if axis_i == 0:
+def axis_figures(i_positive, q_positive):
+    """I/Q balance from the two positive axis codes, whose (0,0) leak is below -75 dBc."""
+    if i_positive == 0:
         raise MeasureError("the I axis has no carrier, so I/Q balance is undefined")
-    ratio = axis_q / (1j * axis_i)
+    ratio = q_positive / (1j * i_positive)
     phase = float(np.degrees(np.angle(ratio)))
     if phase <= -180:
         phase += 360
@@ -145,8 +144,13 @@ def axis_figures(i_positive, q_positive, i_negative, q_negative, both):
         "irr_db":              decibels("irr_db", abs(1 + ratio), abs(1 - ratio)),
         "gain_imbalance_db":   decibels("gain_imbalance_db", abs(ratio), 1),
         "phase_imbalance_deg": phase,
-        "superposition_db":    decibels("superposition_db", abs(i_positive + q_positive), abs(both)),
     }
+
+
+def superposition_figures(i_positive, q_positive, both):
+    figures = axis_figures(i_positive, q_positive)
+    figures["superposition_db"] = decibels("superposition_db", abs(i_positive + q_positive), abs(both))
+    return figures
 
 
 def measure(bench, wave):
@@ -161,7 +165,8 @@ def measure(bench, wave):
         if key not in segments:
             raise MeasureError(f"{wave.path}: bench {bench} has no segment at code {describe(key)}")
 
-    full_scale = settled_phasor(wave, segments[FULL_SCALE])
+    # Near-zero carriers are judged against full scale where the bench holds it.
+    full_scale = settled_phasor(wave, segments[FULL_SCALE]) if FULL_SCALE in codes else None
     carriers = [full_scale if key == FULL_SCALE else settled_phasor(wave, segments[key], full_scale)
                 for key in codes]
 
@@ -170,8 +175,10 @@ def measure(bench, wave):
         figures.update(supply_figures(wave, segments[FULL_SCALE], full_scale))
     elif bench == "tx_modes":
         figures = mode_figures(*carriers)
-    else:
+    elif bench == "tx_axes":
         figures = axis_figures(*carriers)
+    else:
+        figures = superposition_figures(*carriers)
 
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -197,26 +204,8 @@ def measure_command(arguments):
     return measure(bench, read_wave(path))
 
 
-def plot_command(arguments):
-    arguments = list(arguments)
-    bench = None
-    if "--bench" in arguments:
-        option = arguments.index("--bench")
-        if option + 1 >= len(arguments):
-            raise MeasureError(f"--bench needs a name\n{USAGE}")
-        bench = arguments[option + 1]
-        del arguments[option:option + 2]
-    if len(arguments) != 2:
-        raise MeasureError(f"plot expects a waveform and an output file\n{USAGE}")
-
-    from hydrac.plot import write_spectrum
-    write_spectrum(read_wave(arguments[0]), arguments[1], bench)
-
-
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    if arguments[:1] == ["plot"]:
-        return run_command(lambda: plot_command(arguments[1:]))
     return run_command(lambda: measure_command(arguments))
 
 

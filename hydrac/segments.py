@@ -35,6 +35,7 @@ class Segment:
     code_i:  int
     code_q:  int
     full:    bool
+    hold:    int = HOLD_PERIODS
 
     @property
     def key(self):
@@ -42,11 +43,11 @@ class Segment:
 
     @property
     def start(self):
-        return self.capture + (HOLD_PERIODS - WINDOW_PERIODS) * PERIOD
+        return self.capture + (self.hold - WINDOW_PERIODS) * PERIOD
 
     @property
     def stop(self):
-        return self.capture + HOLD_PERIODS * PERIOD
+        return self.capture + self.hold * PERIOD
 
 
 def describe(key):
@@ -62,7 +63,7 @@ def nanoseconds(time):
 # Segment search
 # ----------------------------------------------------------------------------
 
-def find_segments(wave):
+def find_segments(wave, hold=HOLD_PERIODS):
     time = wave.time
     level = wave.logic_threshold()
     reset = wave["rst_n"]
@@ -85,7 +86,7 @@ def find_segments(wave):
 
     segments = []
     for capture in np.unique(captured_at):
-        stop = capture + HOLD_PERIODS * PERIOD
+        stop = capture + hold * PERIOD
         if stop > time[-1] + END_SLACK:
             raise MeasureError(f"{wave.path}: the waveform ends at {nanoseconds(time[-1])}, before the window of "
                                f"the segment captured at {nanoseconds(capture)} closes at {nanoseconds(stop)} "
@@ -98,15 +99,15 @@ def find_segments(wave):
             early = inside & ((captured_at < stop - PERIOD / 2) | (changes < last - SAME_CHANGE))
             if early.any():
                 raise MeasureError(f"{wave.path}: the code changes at {nanoseconds(changes[early][0])}, inside "
-                                   f"the {HOLD_PERIODS}-period hold of the segment captured at {nanoseconds(capture)}")
+                                   f"the {hold}-period hold of the segment captured at {nanoseconds(capture)}")
 
-        segments.append(_read_code(wave, capture, level))
+        segments.append(_read_code(wave, capture, level, hold))
     return segments
 
 
-def _read_code(wave, capture, level):
+def _read_code(wave, capture, level, hold):
     bits = {name: bool(np.interp(capture, wave.time, wave[name]) > level) for name in CODE_COLUMNS}
-    return Segment(capture, _signed(bits, "ci"), _signed(bits, "cq"), bits["range_full"])
+    return Segment(capture, _signed(bits, "ci"), _signed(bits, "cq"), bits["range_full"], hold)
 
 
 def _signed(bits, prefix):

@@ -13,7 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 import rf_waves
-from rf_waves import AXIS_CODES, MODE_CODES, QUADRANT_CODES, VDD, as_wave, bench_wave
+from rf_waves import AXIS_CODES, MODE_CODES, QUADRANT_CODES, SUPERPOSITION_CODES, VDD, as_wave, bench_wave
 from hydrac.rf import measure
 from hydrac.segments import find_segments
 from hydrac.wave import MeasureError
@@ -114,15 +114,19 @@ def test_image_rejection_of_known_imbalance():
     gain, phase_deg = 1.05, 3.0
     turn = 0.7 * cmath.exp(0.9j)
     image = 1j * gain * cmath.exp(1j * math.radians(phase_deg)) * turn
-    carriers = dict(zip(AXIS_CODES, [turn, image, -turn, -image, turn + image]))
-    figures = measure("tx_axes", as_wave(bench_wave(AXIS_CODES, rf_waves.sine(carriers), points=256)))
+    carriers = dict(zip(SUPERPOSITION_CODES, [turn, image, (turn + image) / 0.98]))
+    figures = measure("tx_superposition",
+                      as_wave(bench_wave(SUPERPOSITION_CODES, rf_waves.sine(carriers), points=256)))
 
     cosine = math.cos(math.radians(phase_deg))
     expected = 10 * math.log10((1 + 2 * gain * cosine + gain ** 2) / (1 - 2 * gain * cosine + gain ** 2))
     assert figures["irr_db"] == pytest.approx(expected, abs=0.01)
     assert figures["gain_imbalance_db"] == pytest.approx(20 * math.log10(gain), abs=0.002)
     assert figures["phase_imbalance_deg"] == pytest.approx(phase_deg, abs=0.01)
-    assert figures["superposition_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["superposition_db"] == pytest.approx(20 * math.log10(0.98), abs=0.01)
+    axes = measure("tx_axes", as_wave(bench_wave(AXIS_CODES, rf_waves.sine(carriers), points=256)))
+    assert axes["irr_db"] == pytest.approx(expected, abs=0.01)
+    assert "superposition_db" not in axes
 
 
 def pulse_figures(bench, codes, **variant):

@@ -17,7 +17,7 @@ from command_line import FIGURE, assert_refused, garble, printed_figures, run_mo
 
 import rf_waves
 from rf_waves import BENCH_CODES, COLUMNS, QUADRANT_CODES, bench_wave, write_wave
-from hydrac.plot import spectrum
+from hydrac.plot import main as plot_main, spectrum
 from hydrac.rf import main, measure
 from hydrac.segments import find_segments
 from hydrac.wave import MeasureError, read_wave
@@ -26,7 +26,8 @@ from hydrac.wave import MeasureError, read_wave
 EXPECTED = {
     "tx_quadrants": {"pout_dbm", "quad_error_db", "supply_mw", "drain_eff_pct"},
     "tx_modes":     {"low_drop_db", "leakage_dbc", "pout_full_dbm", "pout_low_dbm"},
-    "tx_axes":      {"irr_db", "gain_imbalance_db", "phase_imbalance_deg", "superposition_db"},
+    "tx_axes":      {"irr_db", "gain_imbalance_db", "phase_imbalance_deg"},
+    "tx_superposition": {"irr_db", "gain_imbalance_db", "phase_imbalance_deg", "superposition_db"},
 }
 
 
@@ -181,12 +182,12 @@ def test_spectrum_levels(tmp_path):
 def test_plot_writes_a_png(tmp_path, bench_file):
     path = bench_file("tx_quadrants")
     output = tmp_path / "spectrum.png"
-    assert main(["plot", str(path), str(output), "--bench", "tx_quadrants"]) == 0
+    assert plot_main([str(path), str(output), "--bench", "tx_quadrants"]) == 0
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert output.stat().st_size > 5000
 
 
 def test_plot_without_full_scale_segment_is_refused(tmp_path, capsys):
     path = write_wave(tmp_path / "wave.txt", bench_wave([(63, 0, True), (0, 63, True)]))
-    assert main(["plot", str(path), str(tmp_path / "spectrum.png")]) != 0
+    assert plot_main([str(path), str(tmp_path / "spectrum.png")]) != 0
     assert capsys.readouterr().err.startswith("Error:")

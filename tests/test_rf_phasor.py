@@ -13,7 +13,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 import rf_waves
-from hydrac.rf import average, axis_figures, decibels, mode_figures, phasor, quadrant_figures
+from hydrac.rf import (average, axis_figures, decibels, mode_figures, phasor, quadrant_figures,
+                       superposition_figures)
 from hydrac.wave import MeasureError
 
 PERIOD = rf_waves.PERIOD
@@ -66,10 +67,10 @@ def test_average_is_time_weighted():
 # Image rejection and I/Q balance
 # ----------------------------------------------------------------------------
 
-def axis_carriers(gain, phase_deg, rotation=0.7, leak=0.01 * cmath.exp(2j), scale=0.8):
+def axis_carriers(gain, phase_deg, rotation=0.7, scale=0.8):
     turn = scale * cmath.exp(1j * rotation)
     image = 1j * gain * cmath.exp(1j * math.radians(phase_deg)) * turn
-    return [turn + leak, image + leak, -turn + leak, -image + leak, (turn + image + 2 * leak) / 0.98]
+    return turn, image
 
 
 @pytest.mark.parametrize("gain, phase_deg", [(1.05, 3.0), (1 / 1.05, -3.0), (1.0, 10.0), (0.9, 0.0)])
@@ -78,20 +79,27 @@ def test_axis_figures_known_imbalance(gain, phase_deg):
     assert figures["irr_db"] == pytest.approx(analytic_irr(gain, phase_deg), abs=0.01)
     assert figures["gain_imbalance_db"] == pytest.approx(20 * math.log10(gain), abs=1e-6)
     assert figures["phase_imbalance_deg"] == pytest.approx(phase_deg, abs=1e-6)
+
+
+def test_superposition_of_known_compression():
+    turn, image = axis_carriers(1.05, 3.0)
+    figures = superposition_figures(turn, image, (turn + image) / 0.98)
     assert figures["superposition_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-6)
+    stretched = superposition_figures(turn, image, (turn + image) / 0.96)
+    assert stretched["superposition_db"] == pytest.approx(2 * figures["superposition_db"], abs=0.01)
 
 
 def test_axis_figures_catch_swapped_paths_and_sign():
     turn = cmath.exp(0.4j)
-    swapped = axis_figures(1j * turn, 1.02 * turn, -1j * turn, -1.02 * turn, (1 + 1j) * turn)
-    inverted = axis_figures(turn, -1.02j * turn, -turn, 1.02j * turn, (1 - 1j) * turn)
+    swapped = axis_figures(1j * turn, 1.02 * turn)
+    inverted = axis_figures(turn, -1.02j * turn)
     assert swapped["irr_db"] < -30
     assert inverted["irr_db"] < -30
     assert inverted["phase_imbalance_deg"] == pytest.approx(180)
 
 
 def test_phase_imbalance_wraps_to_half_open_range():
-    figures = axis_figures(1, -1.01j, -1, 1.01j, 1 - 1j)
+    figures = axis_figures(1, -1.01j)
     assert figures["phase_imbalance_deg"] == 180.0
 
 # ----------------------------------------------------------------------------

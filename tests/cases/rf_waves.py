@@ -25,8 +25,10 @@ LATENCY       = 0.5 * PERIOD
 
 QUADRANT_CODES = [(63, 63, True), (-63, 63, True), (-63, -63, True), (63, -63, True)]
 MODE_CODES     = [(63, 63, True), (63, 63, False), (0, 0, True)]
-AXIS_CODES     = [(63, 0, True), (0, 63, True), (-63, 0, True), (0, -63, True), (63, 63, True)]
-BENCH_CODES    = {"tx_quadrants": QUADRANT_CODES, "tx_modes": MODE_CODES, "tx_axes": AXIS_CODES}
+AXIS_CODES     = [(63, 0, True), (0, 63, True)]
+SUPERPOSITION_CODES = [(63, 0, True), (0, 63, True), (63, 63, True)]
+BENCH_CODES    = {"tx_quadrants": QUADRANT_CODES, "tx_modes": MODE_CODES, "tx_axes": AXIS_CODES,
+                  "tx_superposition": SUPERPOSITION_CODES}
 
 BITS    = [f"c{path}{bit}" for path in "iq" for bit in range(6, -1, -1)]
 COLUMNS = ["time", "rf", "vdd_src", "i_vdd", "vpa_src", "i_vpa", "clk_code", "rst_n", "range_full"] + BITS

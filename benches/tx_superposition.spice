@@ -1,0 +1,24 @@
+* tx_superposition  axis codes against full code
+* ============================================================================
+* tx_superposition.spice  axis codes against full code
+* ============================================================================
+* Each segment holds its code for hold_codes clk_code periods from its
+* capture edge.
+* The figures come from python3 -m hydrac.rf on the waveform written here.
+.include tx_fixture.spice
+
+* ----------------------------------------------------------------------------
+* Segments
+* ----------------------------------------------------------------------------
+* first clk_code rise after reset, from the counter start state in tx_run
+.param t_capture = 9.93n
+.param seg1_i = 63   seg1_q = 0    seg1_r = 1
+.param seg2_i = 0    seg2_q = 63   seg2_r = 1
+.param seg3_i = 63   seg3_q = 63   seg3_r = 1
+.param seg4_i = 63   seg4_q = 63   seg4_r = 1
+.param seg5_i = 63   seg5_q = 63   seg5_r = 1
+.param hold_codes = 3
+.param t_stop = {t_capture + 3*t_segment + 0.2n}
+
+.include tx_run.spice
+.end
