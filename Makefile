@@ -16,6 +16,7 @@ JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read(
 all: build/rtl/hydrac_decoder.vvp
 
 include rtl/rtl.mk
+include benches/crossed.mk
 
 # ----------------------------------------------------------------------------
 # Main job: the transmitter at typical, figures and spectrum

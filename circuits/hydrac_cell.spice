@@ -33,8 +33,10 @@ XMSN csn gn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * Cascode gate at vdd. Sized at slow_cold, where the threshold is near 1.1 V,
 * to hold its source above 0.35 V at 200 uA; four fingers halve the drain area.
-XMCP outp vdd csp vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
-XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
+* At l = 0.5 um the threshold fell to 0.84 V fast, hot and at 1.62 V, which
+* left no margin at the 0.85 V trough. 0.6 um keeps 33 mV there.
+XMCP outp vdd csp vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
+XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
 
 * ----------------------------------------------------------------------------
 * Tail, four fingers of 50 uA

@@ -74,12 +74,13 @@ xdecap vdd vss hydrac_decap
 .ends hydrac_top
 
 * ----------------------------------------------------------------------------
-* Supply decoupling, 20 pF plain and 80 pF behind 4 ohm
+* Supply decoupling, 10 pF plain and 90 pF behind 4 ohm
 * ----------------------------------------------------------------------------
 * The damped part holds the resonance with the 1 nH bond wire to a peak
-* near 6 ohm.
+* near 5 ohm. With 20 pF plain the peak reached 6.7 ohm where the MIM and
+* the poly resistor are both low.
 .subckt hydrac_decap vdd vss
-xcplain vdd   vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
+xcplain vdd   vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 xrdamp  vdd   vdamp sky130_fd_pr__res_generic_po w=24 l=2
-xcdamp  vdamp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=16
+xcdamp  vdamp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=18
 .ends hydrac_decap
