@@ -13,9 +13,10 @@ JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read(
 
 .PHONY: all deps tx test pytest signoff design balun supply cascode offsets iref settle superposition bias clean
 
-all: build/rtl/hydrac_decoder.vvp
+all: build/rtl/hydrac_decoder.vvp layout
 
 include rtl/rtl.mk
+include layout/layout.mk
 include benches/crossed.mk
 
 # ----------------------------------------------------------------------------

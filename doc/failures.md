@@ -25,3 +25,21 @@ Fix: the Makefile passes `-j` to `signoff run` as the smaller of the core count 
 With reset shortened to 5 ns, a code edge 0.625 or 0.875 of a clk_code period ahead of the first capture fell while reset was still asserted. The measurement counts only code changes after reset, so tx_modes had no (63,63) segment and refused every figure.
 
 Fix: `make offsets` captures at the second clk_code edge after reset (t_capture = 19.15 ns), which leaves every lead after reset.
+
+## 5. trtol option ignored in every transmitter deck
+
+The configuration passed `trtol=10` to ngspice, and the decks ran exactly as without it. With XSPICE 'A' devices in a deck (the d_cosim decoder and its bridges) ngspice forces trtol to 1 and says so in its log, so the option did nothing.
+
+Fix: the option was removed and `set xtrtol=3` goes into the spice init lines, with reltol 3e-3. On tx_quadrants at typical (commit d265ef8) the run took 515 CPU s against 939 s with reltol 2e-3 and no xtrtol. The segment phasors normalised to the first segment moved by at most 0.030 dB and 0.10 deg, and pout_dbm by 0.056 dB (8.584 against 8.640 dBm). quad_error_db moved from -38.04 to -37.17 dB.
+
+## 6. Cascode without margin fast, hot and at 1.62 V
+
+The crossed corners (`make crossed`, commit d265ef8) put the cell at ff, 85 C and 1.62 V, where cascode_op read a cascode Vds - Vdsat of -0.001 V at the 0.85 V drain trough. The cascode gate sits at vdd and vdd_pa tracks vdd, so the margin is about the cascode threshold less the swing at any supply, and the threshold is lowest fast, hot and with the least source and body bias.
+
+Fix: the cascodes went from l = 0.5 um to l = 0.6 um at the same width. cascode_op then reads +0.033 V there, +0.099 V at fast_hot and a cascode source of 0.383 V at slow_cold. The case stays as the project's row cascode_margin_low_vdd, with cascode_source beside it.
+
+## 7. Supply resonance peak over 6.3 ohm with low passives
+
+supply_ac had been run at typical only (5.91 ohm). The crossed corners read 6.47 ohm at fast_hot and 6.73 ohm with ss transistors and low passives at -40 C, because the MIM capacitance and the damping resistor are both low there. More plain capacitance raises the peak, and the resistor alone cannot hold 6.3 ohm over its own spread.
+
+Fix: 10 pF plain and 90 pF behind the 4 ohm resistor in place of 20 pF and 80 pF, the same MIM area. The peak is now 4.95 to 5.63 ohm over the three corners at -40 C and 85 C, and the project's row supply_impedance holds it at every corner and both temperatures.
