@@ -3,9 +3,11 @@ HYDRAC design review
 
 The architecture was reviewed before any design work by reviewers who had no
 part in it, working concrete cases through it. A second reading of the plan
-added C1 and C2. The table below gives each failing case that held for the
-plan, its severity, the fix (or the reason for none) and the test or run that
-covers it.
+added C1 and C2. After the first transistor cut, a review of its runs added
+T1 to T3, a review of the plan for the corners and layout added S1 to S5, and
+the crossed corners added X1 and X2. The table below gives each failing case
+that held, its severity, the fix (or the reason for none) and the test or run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +59,9 @@ covers it.
      - Each path takes vbias through its own kit resistor and MIM capacitor
        from a four-unit diode, about 50 dB of isolation at twice the
        carrier.
-     - ``tx_axes`` prints superposition_db; ``model_agreement`` once the
-       model exists (listed in signoff/pending).
+     - ``make superposition`` (tx_superposition at the three corners
+       prints superposition_db); ``model_agreement`` once the model exists
+       (listed in signoff/pending).
    * - R5
      - A deck with a synthesized decoder had about 8,100 transistors and CI
        would have run about 85 minutes.
@@ -72,8 +75,10 @@ covers it.
      - Half the vdd decoupling behind the best resistor still peaked at
        10 ohm with the 1 nH bond wire.
      - minor
-     - 80 pF of the 100 pF behind 4 ohm of kit poly resistor.
-     - ``make supply`` (supply_ac, peak at most 6.3 ohm).
+     - 80 pF of the 100 pF behind 4 ohm of kit poly resistor, since raised
+       to 90 pF (X2).
+     - Row ``supply_impedance`` (supply_ac, peak at most 6.3 ohm at every
+       corner and both ends of temperature).
    * - R7
      - A negative figure against a lone maximum might be refused by the
        sign-off tool.
@@ -102,3 +107,89 @@ covers it.
        fast_hot (about 0.9 V a side at 50 uA) stays open for the corner step.
      - ``make iref`` (tx_quadrants at slow_cold with 47.5 uA and at
        fast_hot with 52.5 uA, where the quadrant error is -37.0 dB).
+   * - T1
+     - A whole sign-off run took 535 CPU minutes and 127 minutes on eight
+       cores, and a transmitter deck 15.1 CPU s a simulated ns, so a
+       two-core machine could not finish within CI's 120 minutes.
+     - serious
+     - ``set xtrtol=3`` with reltol 3e-3, tail fingers 1 to 3 as one
+       three-finger device behind one range switch (504 transistors fewer),
+       image rejection from the two positive axis codes, and holds of
+       HOLD_PLACEHOLDER carrier periods.
+     - README budget table: CPU minutes and wall time of ``.ci/run`` from
+       ``/usr/bin/time -v``, deck by deck.
+   * - T2
+     - The configuration's ``trtol=10`` did nothing, because ngspice forces
+       trtol to 1 in a deck with XSPICE devices.
+     - minor
+     - Removed. The truncation error is loosened with ``set xtrtol=3``.
+     - tx_quadrants at typical with and without the new setting: segment
+       phasors within 0.030 dB and 0.10 deg, pout within 0.056 dB
+       (doc/failures.md, item 5).
+   * - T3
+     - The full-code carrier drifted 0.16 dB over 83 ns as the main vbias
+       node recovered from the first code step, so the quadrant error, the
+       I/Q imbalance and superposition measured the order of the segments.
+       The settling refusal compares two halves of one window and cannot
+       see it.
+     - serious
+     - BIAS_PLACEHOLDER
+     - ``make settle`` (tx_settle at the three corners: turn-on and one
+       90-degree step, each held 24 periods, every window against the last).
+   * - S1
+     - Recomputed deck by deck, 12-period holds with reltol 3e-3 alone left
+       the run near 340 CPU minutes.
+     - serious
+     - The levers of T1, together.
+     - As T1.
+   * - S2
+     - One model bench for INL and agreement made the thermometer fault
+       rerun the whole transmitter at every corner.
+     - serious
+     - The inl row takes its figure from a short bench, model_inl, and the
+       agreement stays on model.
+     - The locked inl row names model_inl.inl_lsb. Both benches are listed
+       in signoff/pending until the model is built.
+   * - S3
+     - Holds that are not whole clk_code periods cannot exist, because the
+       decoder registers on clk_code, and settling by the 4th period is
+       ruled out by the balun's own ring-down.
+     - serious
+     - Every transmitter deck sets its hold as a whole number of clk_code
+       periods (hold_codes), 12 carrier periods, or 8 where ``make settle``
+       shows every step settled by the 5th.
+     - ``tests/test_rf_benches.py`` refuses a code change inside a hold;
+       ``make settle``.
+   * - S4
+     - Faster bias settling needed about 1.3 mW more than the 40 mW supply
+       budget allowed.
+     - serious
+     - The supply budget at typical is 42 mW, the specification's 50 mW
+       unchanged, and diode current, decoupling and series resistance were
+       weighed together.
+     - ``supply_power`` row (tx_quadrants at typical); ``make bias``
+       (bias_ac, path isolation at 868 MHz).
+   * - S5
+     - Holding the ratio figures near 50 dB to 0.05 dB forbade any solver
+       setting, and a loose reading passed a 0.3 deg shift.
+     - serious
+     - A setting is judged on the segment phasors normalised to the deck's
+       first segment (0.05 dB and 0.3 deg each), and the movement of
+       quad_error_db is recorded.
+     - As T2: quad_error_db moved from -38.04 to -37.17 dB.
+   * - X1
+     - Fast, hot and at 1.62 V the cascode threshold fell to 0.84 V, which
+       left -0.001 V of Vds above Vdsat at the 0.85 V trough.
+     - serious
+     - Cascodes at l = 0.6 um, +0.033 V there and 0.383 V of cascode source
+       at slow_cold.
+     - Rows ``cascode_margin_low_vdd`` (fast_hot at 1.62 V) and
+       ``cascode_source``; ``make crossed``.
+   * - X2
+     - The supply resonance peaked at 6.47 ohm at fast_hot and 6.73 ohm with
+       low passives at -40 C, over the 6.3 ohm of R6, which had been run at
+       typical only.
+     - serious
+     - 10 pF plain and 90 pF behind the damping resistor, the same MIM area.
+     - Row ``supply_impedance`` at every corner, -40 C and 85 C.
+

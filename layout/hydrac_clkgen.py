@@ -359,12 +359,6 @@ class Row:
 # ----------------------------------------------------------------------------
 # Routing on straight tracks
 # ----------------------------------------------------------------------------
-# Every pin drops on met2 to a met3 track of its own row. A net in several
-# rows, or a branch of the clock tree, joins its tracks with a met4 trunk.
-
-# ----------------------------------------------------------------------------
-# Routing on straight tracks
-# ----------------------------------------------------------------------------
 # Every pin drops on met2 to a met3 track of its own row, and a net in
 # several rows joins its tracks with a met4 trunk. Tracks are numbered from
 # the pin line (lane 0 just above it, -1 just below). Nets that must match
@@ -388,6 +382,20 @@ PHASE_TRUNK = 21
 PHASES = ["ph0", "ph90", "ph180", "ph270"]
 MATCHED = [(PHASES, 2), (["lo_ip", "lo_in", "lo_qp", "lo_qn"], None),
            (["a", "a_bar", "b", "b_bar", "c", "c_bar", "d", "d_bar"], None)]
+
+
+# Load trims, extra met3 in nm on a net's own track. Equal wire lengths
+# still leave ph0 heavier than the other phases, and the Q pulses early,
+# because the Q row sits at the block's edge and its c and d nets see lighter
+# neighbours. Phases are trimmed on the counter row, the rest on their mux
+# row. The values were fitted to clkgen_quad on the extracted netlist at all
+# three corners, and must be fitted again after any change to the routing.
+TRIMS = {
+    "ph90": 3100, "ph180": 2100, "ph270": 9000,
+    "b": 3300, "b_1": 900, "bb_1": 1300,
+    "c": 2650, "d": 4800, "d_1": 1200, "lo_qp_n": 5300,
+    "c_bar": 2900, "d_bar": 1500, "lo_qn_n": 4900,
+}
 
 
 def lane_order():
@@ -569,6 +577,26 @@ def main(out):
                 inward = min(extra, max(0, core_right - high))
             intervals[(row, net)] = [low - (extra - inward), high + inward]
             assert intervals[(row, net)][0] >= block_left and intervals[(row, net)][1] <= block_right, net
+
+    matched_wire = {net: wire(net) for group, _ in MATCHED for net in group}
+
+    # ------------------------------------------------------------------
+    # Load trims
+    # ------------------------------------------------------------------
+    for net, extra in TRIMS.items():
+        row = min(by_net[net])
+        low, high = intervals[(row, net)]
+        neighbours = [interval for (r, other), interval in intervals.items()
+                      if r == row and other != net and lanes[(r, other)] == lanes[(row, net)]]
+        right_limit = min([other_low - TRACK_GAP for other_low, _ in neighbours if other_low >= high]
+                          + [block_right - 100])
+        left_limit = max([other_high + TRACK_GAP for _, other_high in neighbours if other_high <= low]
+                         + [block_left + 100])
+        right = min(extra, max(0, right_limit - high))
+        left = extra - right
+        assert low - left >= left_limit, (net, extra)
+        intervals[(row, net)] = [low - left, high + right]
+
     for (row, net), (low, high) in intervals.items():
         for (other_row, other), (other_low, other_high) in intervals.items():
             if other_row == row and other != net and lanes[(row, net)] == lanes[(row, other)]:
@@ -642,8 +670,11 @@ def main(out):
     drawing.layout.write(str(out))
 
     print(f"{out}: {(block_right - block_left) / 1000:.2f} x {(top + 2 * RAIL + 400) / 1000:.2f} um")
-    for group, _ in MATCHED + [(["clk/left", "clk/right"], None)]:
-        print("  " + ", ".join(f"{net} {wire(net) / 1000:.2f}" for net in group), "um of wire")
+    for group, _ in MATCHED:
+        print("  " + ", ".join(f"{net} {matched_wire[net] / 1000:.2f}" for net in group), "um of wire")
+    print("  " + ", ".join(f"{net} {wire(net) / 1000:.2f}" for net in ("clk/left", "clk/right")), "um of wire")
+    if TRIMS:
+        print("  trims " + ", ".join(f"{net} {extra / 1000:.2f}" for net, extra in TRIMS.items()), "um")
 
 
 # ----------------------------------------------------------------------------
