@@ -92,7 +92,7 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 
 * Counter (0, 0) and divider (0, 0) at the start, as in clkgen_tb. These
 * flip-flop outputs are dynamic while the clock is low.
-.ic v(xclk.ph0_n)={vdd} v(xclk.ph90_n)={vdd} v(xclk.ph180_n)=0 v(xclk.ph270_n)=0
+.ic v(xclk.q180)={vdd} v(xclk.q270)={vdd} v(xclk.q0)=0 v(xclk.q90)=0
 .ic v(xclk.code1)=0 v(xclk.code2)=0
 
 .tran 5p {tstop}
@@ -172,5 +172,18 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 .meas tran quad_error_10_deg param='max(max(abs(e_ip_b-m_b),abs(e_in_b-m_b)),max(abs(e_qp_b-m_b),abs(e_qn_b-m_b)))'
 .meas tran quad_error_01_deg param='max(max(abs(e_ip_c-m_c),abs(e_in_c-m_c)),max(abs(e_qp_c-m_c),abs(e_qn_c-m_c)))'
 .meas tran quad_error_deg param='max(max(quad_error_00_deg,quad_error_10_deg),quad_error_01_deg)'
+
+* ----------------------------------------------------------------------------
+* Division
+* ----------------------------------------------------------------------------
+
+* The counter period at ph0 and the lo_qp period must both be four clocks.
+* Both are taken in the first sign state, and lo_qp keeps its window until
+* sign_q changes.
+.meas tran t_ph0_1 when v(xclk.ph0)=vmid rise=1 td=ts_a
+.meas tran t_ph0_2 when v(xclk.ph0)=vmid rise=2 td=ts_a
+.meas tran t_qp_1  when v(far_qp)=vmid   rise=1 td=ts_a
+.meas tran t_qp_2  when v(far_qp)=vmid   rise=2 td=ts_a
+.meas tran divide_ok param='abs(t_ph0_2-t_ph0_1-tlo)<0.01*tlo && abs(t_qp_2-t_qp_1-tlo)<0.01*tlo ? 1 : 0'
 
 .end

@@ -95,7 +95,7 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 * Start state. The counter holds (q1, q2) = (0, 0) and the divider holds
 * (0, 0), so the first clk4x edge opens the lo_ip window and raises clk_code.
 * The flip-flop outputs are dynamic while the clock is low and need these.
-.ic v(xclk.ph0_n)={vdd} v(xclk.ph90_n)={vdd} v(xclk.ph180_n)=0 v(xclk.ph270_n)=0
+.ic v(xclk.q180)={vdd} v(xclk.q270)={vdd} v(xclk.q0)=0 v(xclk.q90)=0
 .ic v(xclk.code1)=0 v(xclk.code2)=0
 
 .tran 5p {tstop}

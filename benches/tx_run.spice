@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * The flip-flop outputs are dynamic while the clock is low, so the start
 * state is set here and never left to the operating point.
-.ic v(xtop.xclk.ph0_n)={vdd} v(xtop.xclk.ph90_n)={vdd} v(xtop.xclk.ph180_n)=0 v(xtop.xclk.ph270_n)=0
+.ic v(xtop.xclk.q180)={vdd} v(xtop.xclk.q270)={vdd} v(xtop.xclk.q0)=0 v(xtop.xclk.q90)=0
 .ic v(xtop.xclk.code1)=0 v(xtop.xclk.code2)=0
 
 * ----------------------------------------------------------------------------

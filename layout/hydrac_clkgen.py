@@ -138,8 +138,10 @@ def join(*cells):
 # Floorplan
 # ----------------------------------------------------------------------------
 
-def counter_slice(index, d, qn, ph, load):
-    return join(tspc(f"xf{index}", d, "clk", qn), inverter(qn, ph, 2.0, 4.0), inverter(ph, load, 0.5, 1.0))
+def counter_slice(index, d, qn, load, drive, ph):
+    # The load inverter and the drive inverter share one supply contact.
+    pair = cell("y g:a vss g:a z", "y g:a vdd g:a z", [0.5], [1.0], {"a": qn, "y": load, "z": drive})
+    return join(tspc(f"xf{index}", d, "clk", qn), pair, inverter(drive, ph, 2.0, 4.0))
 
 
 def mux_group(first, second, select_n, select, out):
@@ -157,14 +159,17 @@ def quadrant(opening, closing, out):
     return join(mux_group(*opening), gate, mirrored(mux_group(*closing)), inverter(f"{out}_n", out, 5.0, 15.0, nfp=2))
 
 
-SLICES = [("d0", "ph0_n", "ph0", "tap_n"), ("ph0", "ph90_n", "ph90", "d0"),
-          ("ph90", "ph180_n", "ph180", "dummy1"), ("ph180", "ph270_n", "ph270", "dummy2")]
+# Slices in the order of the shift, each flip-flop next to its data source
+SLICES = [("d0", "q0", "tap_n", "ph0_drive", "ph0"),
+          ("q0", "q270", "d0", "ph270_drive", "ph270"),
+          ("q270", "q180", "dummy1", "ph180_drive", "ph180"),
+          ("q180", "q90", "dummy2", "ph90_drive", "ph90")]
 
 
 def rows():
     """The four rows, left-aligned, and the columns of the clock tree."""
     slices = [counter_slice(index, *names) for index, names in enumerate(SLICES)]
-    counter = join(*slices, latch_input("ph270", "clk", "dummy4"))
+    counter = join(*slices, latch_input("q90", "clk", "dummy4"))
     pitch = len(slices[0]) + 1
     first, last = flop_clock_columns(slices[0])[0], flop_clock_columns(slices[0])[-1]
     left = (first + pitch + last) // 2
@@ -365,33 +370,36 @@ class Row:
 # take fixed lanes, and the rest are packed from the left, nearest lanes
 # first, in classes so that repeated slices and groups route alike.
 
+# d0 and tap_n keep a free lane between them and the clock tracks, because
+# their coupling slowed the clock edges and the d0 edge at slow_cold.
 MUX_LANES = {r"[a-d]b?_0": 0, r"[a-d]b?_1": -1, r"[a-d](_bar)?": 3, r"lo_.._n": -4}
 FIXED_LANES = {
-    1: {"ph0": 1, "ph90": 1, "ph180": 1, "ph270": 1, "clk/left": -2, "clk/right": -2, "clk": 2},
+    1: {"ph0": 1, "ph90": 1, "ph180": 1, "ph270": 1, "clk/left": -2, "clk/right": -2, "clk": 2,
+        "d0": -4, "tap_n": 5},
     2: MUX_LANES | {"ph0": 1, "ph90": -2, "ph180": 2, "ph270": -3},
     3: MUX_LANES | {"ph0": 2, "ph90": -3, "ph180": 1, "ph270": -2},
 }
-CLASSES = [("shared", r"xf\d+_[ab]|ph\d+_n"), ("own", r"lo_.."), ("shared", r".*")]
+CLASSES = [("shared", r"xf\d+_[ab]|ph\d+_drive|q\d+"), ("own", r"lo_.."), ("shared", r".*")]
 
-# Phase trunks leave each slice beside its load inverter's gate.
-PHASE_TRUNK = 21
+# Phase trunks leave each slice beside its phase inverter's gate.
+PHASE_TRUNK = 23
 
 # Wire load is matched within each group by lengthening met3 where the
-# group's tracks are their own: the phases on the I row, the outputs on
-# their own rows.
+# group's tracks are their own: the phases on the I row and then the Q row,
+# the outputs on their own rows.
 PHASES = ["ph0", "ph90", "ph180", "ph270"]
-MATCHED = [(PHASES, 2), (["lo_ip", "lo_in", "lo_qp", "lo_qn"], None),
+MATCHED = [(PHASES, [2, 3]), (["lo_ip", "lo_in", "lo_qp", "lo_qn"], None),
            (["a", "a_bar", "b", "b_bar", "c", "c_bar", "d", "d_bar"], None)]
 
 
 # Load trims, extra met3 in nm on a net's own track. Equal wire lengths
-# still leave ph0 heavier than the other phases, and the Q pulses early,
+# still leave the phase edges slightly apart, and the Q pulses early,
 # because the Q row sits at the block's edge and its c and d nets see lighter
 # neighbours. Phases are trimmed on the counter row, the rest on their mux
 # row. The values were fitted to clkgen_quad on the extracted netlist at all
 # three corners, and must be fitted again after any change to the routing.
 TRIMS = {
-    "ph90": 3100, "ph180": 2100, "ph270": 9000,
+    "ph0": 3000, "ph90": 750, "ph270": 2250,
     "b": 3300, "b_1": 900, "bb_1": 1300,
     "c": 2650, "d": 4800, "d_1": 1200, "lo_qp_n": 5300,
     "c_bar": 2900, "d_bar": 1500, "lo_qn_n": 4900,
@@ -485,8 +493,8 @@ def main(out):
 
     taken = [(x, row, row) for x, row, *_ in links]
     trunks = {"clk": root_x}
-    for index, phase in enumerate(PHASES):
-        trunks[phase] = counter.x(index * slice_pitch + PHASE_TRUNK) + PITCH // 2
+    for index, names in enumerate(SLICES):
+        trunks[names[-1]] = counter.x(index * slice_pitch + PHASE_TRUNK) + PITCH // 2
     by_net = {}
     for (row, net), xs in points.items():
         by_net.setdefault(net, {})[row] = xs
@@ -568,15 +576,21 @@ def main(out):
     for group, padded in MATCHED:
         longest = max(wire(net) for net in group)
         for net in group:
-            row = padded if padded is not None else min(by_net[net])
             extra = longest - wire(net)
-            low, high = intervals[(row, net)]
             if net in PORTS:
+                row = min(by_net[net])
+                low, high = intervals[(row, net)]
                 inward = extra if PORTS[net] == "left" else 0
-            else:
-                inward = min(extra, max(0, core_right - high))
-            intervals[(row, net)] = [low - (extra - inward), high + inward]
-            assert intervals[(row, net)][0] >= block_left and intervals[(row, net)][1] <= block_right, net
+                intervals[(row, net)] = [low - (extra - inward), high + inward]
+                assert intervals[(row, net)][0] >= block_left and intervals[(row, net)][1] <= block_right, net
+                continue
+            for row in padded or [min(by_net[net])]:
+                low, high = intervals[(row, net)]
+                right = min(extra, max(0, core_right - high))
+                left = min(extra - right, max(0, low - core_left))
+                intervals[(row, net)] = [low - left, high + right]
+                extra -= left + right
+            assert extra == 0, net
 
     matched_wire = {net: wire(net) for group, _ in MATCHED for net in group}
 

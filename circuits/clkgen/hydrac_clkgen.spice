@@ -17,7 +17,7 @@ XM4 b    clk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  
 XM5 b    a    s2   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM6 s2   clk  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* output stage, drives one phase inverter
+* output stage, drives a drive inverter, a flip-flop and a minimum inverter
 * The b-gated device sits next to the output so that the stack node follows
 * qn while clk is low, which avoids charge sharing at the rising clock edge.
 XM7 qn   b    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
@@ -86,39 +86,54 @@ XMCN2 clk    clk_n  vss  vss  sky130_fd_pr__nfet_01v8 w=4.5  l=0.15 ad=1.305 as=
 * Johnson counter, one flip-flop per phase
 * ----------------------------------------------------------------------------
 
-* The 0 and 90 degree flip-flops form the counter loop. The 180 and 270
-* degree ones copy it one clock later, so every phase leaves an identical
-* flip-flop and inverter, and a disturbed state clears within two clocks.
-XF0   d0     clk  ph0_n    vdd vss hydrac_clkgen_tspc
-XF90  ph0    clk  ph90_n   vdd vss hydrac_clkgen_tspc
-XF180 ph90   clk  ph180_n  vdd vss hydrac_clkgen_tspc
-XF270 ph180  clk  ph270_n  vdd vss hydrac_clkgen_tspc
+* Each flip-flop takes its data straight from the previous output, so the
+* phase routes to the mux rows stay out of the counter loop. A flip-flop
+* output qN carries phase N itself and reaches the route through two
+* inverters. XF0 and XF270 form the loop, XF180 and XF90 copy it one and
+* two clocks later, and a disturbed state clears within two clocks.
+XF0   d0    clk  q0    vdd vss hydrac_clkgen_tspc
+XF270 q0    clk  q270  vdd vss hydrac_clkgen_tspc
+XF180 q270  clk  q180  vdd vss hydrac_clkgen_tspc
+XF90  q180  clk  q90   vdd vss hydrac_clkgen_tspc
 
-* phase inverters, fanout of four mux gates, a flip-flop and an inverter
-XMP0   ph0    ph0_n    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMN0   ph0    ph0_n    vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMP90  ph90   ph90_n   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMN90  ph90   ph90_n   vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMP180 ph180  ph180_n  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMN180 ph180  ph180_n  vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMP270 ph270  ph270_n  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMN270 ph270  ph270_n  vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* Drive inverters, minimum size to keep the flip-flop outputs light. The
+* flip-flop must pull its output down while the clock is high, and a heavier
+* load left it halfway at slow_cold.
+XMPD0   ph0_drive    q0           vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND0   ph0_drive    q0           vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD90  ph90_drive   q90          vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND90  ph90_drive   q90          vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD180 ph180_drive  q180         vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND180 ph180_drive  q180         vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD270 ph270_drive  q270         vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND270 ph270_drive  q270         vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* phase inverters, each driving its route to four mux gates
+XMP0    ph0          ph0_drive    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN0    ph0          ph0_drive    vss    vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP90   ph90         ph90_drive   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN90   ph90         ph90_drive   vss    vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP180  ph180        ph180_drive  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN180  ph180        ph180_drive  vss    vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP270  ph270        ph270_drive  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN270  ph270        ph270_drive  vss    vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loop inverter and divider clock tap, minimum size
-XMPL0  d0      ph90   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMNL0  d0      ph90   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPL1  tap_n   ph0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMNL1  tap_n   ph0    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL0   d0           q270         vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL0   d0           q270         vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL1   tap_n        q0           vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL1   tap_n        q0           vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Dummy loads. Each phase sees one flip-flop input and one minimum inverter
-* besides its mux gates, so that all four phase edges keep the same delay.
-XMPL2  dummy1  ph180  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMNL2  dummy1  ph180  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPL3  dummy2  ph270  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMNL3  dummy2  ph270  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMD1   dummy3  ph270  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMD2   dummy4  clk    dummy3 vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMD3   dummy4  ph270  vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+* Dummy loads. Each flip-flop output sees a drive inverter, one minimum
+* inverter and one flip-flop input, so that all four phase edges keep the
+* same delay. The latch stands in for the flip-flop that q90 lacks.
+XMPL2   dummy1       q180         vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL2   dummy1       q180         vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL3   dummy2       q90          vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL3   dummy2       q90          vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD1    dummy3       q90          vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMD2    dummy4       clk          dummy3 vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMD3    dummy4       q90          vss    vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 
 * ----------------------------------------------------------------------------
 * Sign multiplexers
