@@ -9,7 +9,9 @@ SIM     := $(SIGNOFF) sim $(CONFIG)
 
 # One transmitter run holds 2.85 GB, most of it the kit's binned models copied
 # into every device, so parallel runs are limited by memory as well as cores.
-JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]); print(max(1, min(os.cpu_count(), kb // (3000 * 1024))))")
+# Past four at once the runs slow each other through the memory system, and
+# a transmitter deck then costs about 60 % more CPU time.
+JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]); print(max(1, min(4, os.cpu_count(), kb // (3000 * 1024))))")
 
 .PHONY: all deps tx test pytest signoff design balun supply cascode offsets iref settle superposition bias clean
 

@@ -90,7 +90,8 @@ def mirrored(columns):
 
 def inverter(a, y, wn, wp, nfn=1, nfp=1):
     nets = {"a": a, "y": y}
-    shapes = {1: ("vss g:a y", "vdd g:a y"), 2: ("vss g:a y g:a vss", "vdd g:a y g:a vdd")}
+    shapes = {1: ("vss g:a y", "vdd g:a y"), 2: ("vss g:a y g:a vss", "vdd g:a y g:a vdd"),
+              4: ("vss g:a y g:a vss g:a y g:a vss", "vdd g:a y g:a vdd g:a y g:a vdd")}
     n_text, p_text = shapes[nfn][0], shapes[nfp][1]
     columns = max(len(n_text.split()), len(p_text.split()))
     n_text += " ." * (columns - len(n_text.split()))
@@ -115,7 +116,7 @@ def tspc(name, d, clk, qn):
     nets = {"d": d, "clk": clk, "qn": qn, "a": f"{name}_a", "b": f"{name}_b"}
     return cell("a   g:d vss .     vss g:clk x g:a b   .     vss g:clk x   g:b qn",
                 "vdd g:d x   g:clk a   .     . .   b g:clk vdd .     vdd g:b qn",
-                [0.65, 1.5, 1.0], [1.5, 1.0, 2.0], nets)
+                [0.65, 1.5, 1.0], [1.5, 2.0, 2.0], nets)
 
 
 def latch_input(d, clk, q):
@@ -183,7 +184,7 @@ def rows():
                   inverter("sign_q", "sign_q_n", 0.5, 1.0),
                   nor2("sign_q_n", "sel_q_n", "sel_q", 1.0, 4.0),
                   nor2("sign_q", "sel_q", "sel_q_n", 1.0, 4.0))
-    buffer = join(inverter("clk_n", "clk", 4.5, 9.0, nfn=2, nfp=2), inverter("clk4x", "clk_n", 1.5, 3.0))
+    buffer = join(inverter("clk_n", "clk", 9.0, 18.0, nfn=4, nfp=4), inverter("clk4x", "clk_n", 2.25, 4.5))
     divider = join(inverter("tap_n", "code_clk", 1.5, 3.0),
                    tspc("xr1", "code2", "code_clk", "code1"),
                    tspc("xr2", "code1_n", "code_clk", "code2"),
@@ -397,12 +398,13 @@ MATCHED = [(PHASES, [2, 3]), (["lo_ip", "lo_in", "lo_qp", "lo_qn"], None),
 # because the Q row sits at the block's edge and its c and d nets see lighter
 # neighbours. Phases are trimmed on the counter row, the rest on their mux
 # row. The values were fitted to clkgen_quad on the extracted netlist at all
-# three corners, and must be fitted again after any change to the routing.
+# three corners, and must be fitted again after any change to the routing
+# or to the sizes of the clock buffer and the flip-flops.
 TRIMS = {
     "ph0": 3000, "ph90": 750, "ph270": 2250,
-    "b": 3300, "b_1": 900, "bb_1": 1300,
-    "c": 2650, "d": 4800, "d_1": 1200, "lo_qp_n": 5300,
-    "c_bar": 2900, "d_bar": 1500, "lo_qn_n": 4900,
+    "b": 3300, "b_1": 400, "bb_1": 1300, "ab_0": 300, "bb_0": 300,
+    "c": 2650, "d": 4800, "d_1": 1200, "lo_qp_n": 6800,
+    "c_bar": 2900, "d_bar": 1500, "lo_qn_n": 4200,
 }
 
 

@@ -12,8 +12,11 @@ XM1 s1   d    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 
 XM2 a    clk  s1   vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM3 a    d    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 
-* precharged stage, strong nfet stack for a fast evaluate
-XM4 b    clk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Precharged stage, strong nfet stack for a fast evaluate. The precharge
+* pfet is 2 um so that b reaches the supply within the short clock-low time
+* on the drawn clock net. At 1 um b stayed near 1.2 V at 2.26 GHz at
+* slow_cold, and the counter stopped dividing.
+XM4 b    clk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XM5 b    a    s2   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM6 s2   clk  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -75,12 +78,15 @@ XMN2 y    b    vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29 
 
 .subckt hydrac_clkgen clk4x sign_i sign_q lo_ip lo_in lo_qp lo_qn clk_code vdd vss
 
-* clock input buffer
-XMCP1 clk_n  clk4x  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-XMCN1 clk_n  clk4x  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* drives four flip-flops and the dummy latch
-XMCP2 clk    clk_n  vdd  vdd  sky130_fd_pr__pfet_01v8 w=9.0  l=0.15 ad=2.61  as=2.61  pd=10.16 ps=10.16 nf=2
-XMCN2 clk    clk_n  vss  vss  sky130_fd_pr__nfet_01v8 w=4.5  l=0.15 ad=1.305 as=1.305 pd=5.66 ps=5.66 nf=2
+* Clock input buffer. The first stage drives the second at a fanout of four.
+XMCP1 clk_n  clk4x  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.5  l=0.15 ad=1.305  as=1.305  pd=9.58  ps=9.58
+XMCN1 clk_n  clk4x  vss  vss  sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08  ps=5.08
+* The second stage drives four flip-flops, the dummy latch and the heavy
+* wiring of the clock tree. It is sized so that the drawn clock edges come
+* close to the schematic's, because the flip-flops precharge only while the
+* clock is low and evaluate only while it is high.
+XMCP2 clk    clk_n  vdd  vdd  sky130_fd_pr__pfet_01v8 w=18.0 l=0.15 ad=5.22   as=5.22   pd=20.32 ps=20.32 nf=4
+XMCN2 clk    clk_n  vss  vss  sky130_fd_pr__nfet_01v8 w=9.0  l=0.15 ad=2.61   as=2.61   pd=11.32 ps=11.32 nf=4
 
 * ----------------------------------------------------------------------------
 * Johnson counter, one flip-flop per phase
