@@ -50,7 +50,7 @@ signoff: all
 	done
 
 # ----------------------------------------------------------------------------
-# Design runs, recorded in doc/design_runs.md
+# Design runs, recorded in the README
 # ----------------------------------------------------------------------------
 design: balun supply cascode offsets iref settle superposition bias
 

@@ -136,6 +136,23 @@ def ramps(time, initial, events):
     return np.interp(time, points, levels)
 
 
+def control_columns(time, changes, codes, preset=None):
+    """Code, reset and clk_code columns; preset is a code applied while reset is asserted."""
+    bit_events = [(change, code_bits(code)) for change, code in zip(changes, codes)]
+    if preset is not None:
+        bit_events.insert(0, (1.0 * PERIOD, code_bits(preset)))
+    start_bits = code_bits((0, 0, True))
+    data = {"time": time}
+    for column, name in enumerate(["range_full"] + BITS):
+        data[name] = VDD * ramps(time, start_bits[column], [(t, bits[column]) for t, bits in bit_events])
+    data["rst_n"] = VDD * ramps(time, 0.0, [(RESET_PERIODS * PERIOD, 1.0)])
+
+    phase = np.mod(time, CLOCK_PERIODS * PERIOD)
+    half = CLOCK_PERIODS / 2 * PERIOD
+    data["clk_code"] = VDD * np.interp(phase, [0, EDGE, half, half + EDGE, 2 * half], [0, 1, 1, 0, 0])
+    return data
+
+
 def bench_wave(codes, rf=None, currents=None, points=100, seed=1, preset=None, tail_periods=1.0, knots=None):
     """Columns of a bench that holds each code for 12 carrier periods.
 
@@ -149,19 +166,7 @@ def bench_wave(codes, rf=None, currents=None, points=100, seed=1, preset=None, t
     stop = captures[-1] + (HOLD_PERIODS + tail_periods) * PERIOD
     time = time_grid(stop, points, seed, knots)
 
-    # code and reset lines
-    bit_events = [(change, code_bits(code)) for change, code in zip(changes, codes)]
-    if preset is not None:
-        bit_events.insert(0, (1.0 * PERIOD, code_bits(preset)))
-    start_bits = code_bits((0, 0, True))
-    data = {"time": time}
-    for column, name in enumerate(["range_full"] + BITS):
-        data[name] = VDD * ramps(time, start_bits[column], [(t, bits[column]) for t, bits in bit_events])
-    data["rst_n"] = VDD * ramps(time, 0.0, [(RESET_PERIODS * PERIOD, 1.0)])
-
-    phase = np.mod(time, CLOCK_PERIODS * PERIOD)
-    half = CLOCK_PERIODS / 2 * PERIOD
-    data["clk_code"] = VDD * np.interp(phase, [0, EDGE, half, half + EDGE, 2 * half], [0, 1, 1, 0, 0])
+    data = control_columns(time, changes, codes, preset)
 
     # carrier and supply currents, a latency after each capture
     held = [(0.0, (0, 0, True))] + list(zip(captures + LATENCY, map(normal, codes)))
