@@ -22,23 +22,27 @@ HYDRAC is a 2 x 7-bit Cartesian I/Q RF-DAC for 433.92 MHz on SKY130 (sky130A). I
                                         balun (off chip, 200 ohm diff) --> 50 ohm
 ```
 
-The clock generator divides the pin clock by four in a TSPC Johnson counter whose four phases come from rising edges of the one clock. A NAND multiplexer on each path swaps its phase pairs under the path's sign bit, and NAND-plus-inverter gates form the four 25 % pulses. A pulse rises on one counter stage and falls on the other.
+The clock generator divides the pin clock by four in a TSPC Johnson counter whose four phases come from rising edges of the one clock. Each flip-flop takes its data straight from the one before it, and each output reaches its phase route through a small drive inverter and the phase inverter, so the long phase routes stay out of the counter loop. A NAND multiplexer on each path swaps its phase pairs under the path's sign bit, and NAND-plus-inverter gates form the four 25 % pulses. A pulse rises on one counter stage and falls on the other. The clock generator is drawn (`layout/hydrac_clkgen.py`), and every transmitter bench simulates its extracted netlist.
 
-Each unit cell holds a tail of four 50 uA fingers mirrored from iref, two data-gated nfet_01v8 switches (lo AND en) and two nfet_g5v0d10v5 cascodes whose gates sit at vdd. The low range keeps one finger in four (-12.04 dB). Each path takes its bias through its own kit resistor and MIM capacitor, so the switching kicks of one path do not reach the other. The thermometer decoder (`rtl/hydrac_decoder.sv`) registers the codes on clk_code, the carrier divided by four. In the transmitter benches it runs as RTL in Icarus through ngspice's d_cosim, and each of its outputs reaches the cells through a sky130_fd_sc_hd buffer.
+Each unit cell holds a tail of four 50 uA fingers mirrored from iref, two data-gated nfet_01v8 switches (lo AND en) and two nfet_g5v0d10v5 cascodes whose gates sit at vdd. Fingers 1 to 3 are one three-finger device behind one range switch, so the low range keeps one finger in four (-12.04 dB). The bias mirrors iref into a main diode of 28 tail-finger units at 1.4 mA, whose low 1/gm lets the common charge step of a code change recover in about 6 ns. Each path then takes its bias through its own 104 ohm kit resistor and 20 pF MIM capacitor, which isolate the paths by 43 to 50 dB at twice the carrier. The thermometer decoder (`rtl/hydrac_decoder.sv`) registers the codes on clk_code, the carrier divided by four. In the transmitter benches it runs as RTL in Icarus through ngspice's d_cosim, and each of its outputs reaches the cells through a sky130_fd_sc_hd buffer.
 
 The blocks and their files are listed below.
 
 | Block | File | Contents |
 |---|---|---|
-| hydrac_clkgen | circuits/clkgen/hydrac_clkgen.spice | clock buffer, TSPC counter, sign muxes, 25 % gates, clk_code divider |
+| hydrac_clkgen | circuits/clkgen/hydrac_clkgen.spice, layout/hydrac_clkgen.py | clock buffer, TSPC counter, sign muxes, 25 % gates, clk_code divider; layout script |
 | hydrac_lodrv | circuits/hydrac_lodrv.spice | pulse-line driver, one per line |
-| hydrac_bias | circuits/hydrac_bias.spice | iref mirror, per-path vbias filters |
-| hydrac_cell | circuits/hydrac_cell.spice | tail, range fingers, gated switches, cascodes |
+| hydrac_bias | circuits/hydrac_bias.spice | iref mirror, main vbias diode, per-path vbias filters |
+| hydrac_cell | circuits/hydrac_cell.spice | tail, range finger, gated switches, cascodes |
 | hydrac_array | circuits/hydrac_array.spice | 63 cells, enable and range buffers, wire loads |
 | hydrac_top | circuits/hydrac_top.spice | all blocks, drain lines, pads, supply decoupling |
 | decoder | rtl/hydrac_decoder.sv, circuits/hydrac_decoder_cosim.spice | decoder RTL and its d_cosim wrapper |
 | balun | benches/balun.spice | lumped balun fixture, windings of Q 10, both sides tuned |
-| measurement | hydrac/ | coherent carrier DFT and the RF figures, in Python |
+| measurement | hydrac/ | coherent carrier DFT, the RF figures and the settling record, in Python |
+
+The clock generator layout measures 55.9 um by 46.4 um. Its four flip-flop slices sit in one row in shift order, the I and Q multiplexers each fill a row with the second quadrant mirrored, and every phase route (111.3 um), AND input and pulse output is drawn to equal length. Short met3 trims, fitted against the extracted quadrature error, even out the coupling that the rows' surroundings leave.
+
+![hydrac_clkgen layout](doc/hydrac_clkgen_layout.png)
 
 ## 2 Ports
 
