@@ -114,8 +114,9 @@ that covers it.
      - serious
      - ``set xtrtol=3`` with reltol 3e-3, tail fingers 1 to 3 as one
        three-finger device behind one range switch (504 transistors fewer),
-       image rejection from the two positive axis codes, and holds of
-       HOLD_PLACEHOLDER carrier periods.
+       image rejection from the two positive axis codes, and at most four
+       runs at once. Holds stay at 12 carrier periods, because ``make
+       settle`` does not yet show every step settled by the 5th.
      - README budget table: CPU minutes and wall time of ``.ci/run`` from
        ``/usr/bin/time -v``, deck by deck.
    * - T2
@@ -133,7 +134,11 @@ that covers it.
        The settling refusal compares two halves of one window and cannot
        see it.
      - serious
-     - BIAS_PLACEHOLDER
+     - The main diode carries 1.4 mA in 28 tail-finger units, the path
+       resistors are 104 ohm and the main node holds 30 pF, so the common
+       step recovers in about 6 ns (bias_ac) for 1.85 mW more. Lower
+       resistance alone did nothing, and smaller path capacitors raised the
+       ripple as 1/C.
      - ``make settle`` (tx_settle at the three corners: turn-on and one
        90-degree step, each held 24 periods, every window against the last).
    * - S1

@@ -43,3 +43,21 @@ Fix: the cascodes went from l = 0.5 um to l = 0.6 um at the same width. cascode_
 supply_ac had been run at typical only (5.91 ohm). The crossed corners read 6.47 ohm at fast_hot and 6.73 ohm with ss transistors and low passives at -40 C, because the MIM capacitance and the damping resistor are both low there. More plain capacitance raises the peak, and the resistor alone cannot hold 6.3 ohm over its own spread.
 
 Fix: 10 pF plain and 90 pF behind the 4 ohm resistor in place of 20 pF and 80 pF, the same MIM area. The peak is now 4.95 to 5.63 ohm over the three corners at -40 C and 85 C, and the project's row supply_impedance holds it at every corner and both temperatures.
+
+## 8. Carrier drift of 0.16 dB across a run
+
+A per-period DFT of tx_quadrants showed the full-code carrier peaking in the 5th period after turn-on and falling by 0.16 dB over the next 83 ns. The main vbias node recovered from the common charge step of all tails through the 1/gm of a four-unit diode (about 466 ohm) and 50 pF, a time constant near 28 ns, and the per-path filters pass a common step. The settling refusal compares the two halves of one window and could not see it.
+
+Fix: a main diode of 28 units at 1.4 mA, path resistors of 104 ohm and 30 pF on the main node, which bring the recovery to about 6 ns (bias_ac). Three settings were run at the three corners: 24 units with 20 pF on the main node missed by 0.003 dB at slow_cold, 28 units with 75 ohm met the budget but rippled 3 mV on the main node, and the last met it with 2.2 mV. `make settle` now holds every 12-period window within 0.022 dB and 0.06 deg.
+
+## 9. Clock generator layout, quadrature error up to 3.3 deg
+
+The first floorplans read 2.8 deg and then 1.86 deg of quadrature error at slow_cold on the extracted netlist. Repeated slices had different track assignments, the multiplexer outputs ran 50 um to a separate AND row, full-span phase tracks loaded the phases unequally, and the script had named some multiplexer nets differently from the schematic, so they missed their fixed tracks (3.3 deg).
+
+Fix: every slice and multiplexer group routes alike, each AND gate sits between its two multiplexer groups with the second quadrant mirrored, the script uses the schematic's names, and short met3 trims on the phase and multiplexer nets, fitted against the bench at the three corners, even out the coupling of the block's edges. clkgen_quadrature reads 0.14 to 0.16 deg.
+
+## 10. Extracted counter divided only up to 1.85 GHz at slow_cold
+
+The schematic divided at 2.6 GHz, but the drawn counter failed above 1.85 GHz at slow_cold against the 2.26 GHz budget. Each flip-flop took its data from the phase net, so the 23 fF phase routes sat inside the counter loop. With them taken out, the flip-flop itself was the limit, because its precharged node reached only about 1.25 V in the short clock-low time behind clock edges of 114 ps.
+
+Fix: each flip-flop takes its data straight from the one before it, with a drive inverter to its phase route, the clock buffer is sized at a fanout of four, and the TSPC precharge pfet went from 1.0 to 2.0 um. The extracted counter divides up to 2.31 GHz at slow_cold, and the row clkgen_divider_margin holds 2.26 GHz.
