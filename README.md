@@ -61,58 +61,106 @@ The ports of hydrac_top are listed below. Codes are sign-magnitude, bit 6 is the
 
 ## 3 Results
 
-The figures below come from the schematic: every block as transistors with estimated wire loads, and the decoder as RTL. They were printed by the whole `signoff run` of commit 8bf406a that `.ci/run` made on this machine. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+The figures below were printed by the whole `signoff run` of commit e190970 that `.ci/run` made on a fresh clone on this machine. The clock generator is simulated from its extracted layout (capacitance only), every other block is the schematic with estimated wire loads, and the decoder runs as RTL. The model is not built yet.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 8.68 | 7.73 | 9.38 |
-| supply_power | tx_quadrants.supply_mw | at most 50 mW at typical | 39.4 | 31.3 | 48.7 |
-| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -38.8 | -38.9 | -38.0 |
-| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 26.1, missed | 26.4 | 25.0 |
-| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.52 | 12.39 | 12.50 |
-| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -85.6 | -76.3 | -80.5 |
-| image_rejection | tx_axes.irr_db | at least 30 dBc | 51.6 | 53.7 | 56.3 |
-| (information) | tx_axes.gain_imbalance_db | | -0.018 | -0.035 | -0.026 |
-| (information) | tx_axes.phase_imbalance_deg | | 0.28 | 0.05 | 0.04 |
-| (information) | tx_axes.superposition_db | | 0.20 | 0.19 | 0.28 |
-| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 44.3 (8 samples from 44.3 to 53.0) | | |
-| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 44.3, met | | |
-| array_inl (own row) | array_codes.array_inl_lsb | at most 0.5 LSB | 0.0001 | 0.0001 | 0.0001 |
+| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 7.97 | 6.70 | 8.80 |
+| supply_power | tx_quadrants.supply_mw | at most 50 mW at typical | 39.43 | 30.66 | 48.72 |
+| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -36.3 | -32.2 | -40.3 |
+| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 24.1, missed | 23.6 | 23.7 |
+| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.38 | 12.33 | 12.36 |
+| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -68.5 | -70.1 | -81.2 |
+| image_rejection | tx_axes.irr_db | at least 30 dBc | 45.3 | 47.0 | 45.4 |
+| (information) | tx_axes.gain_imbalance_db | | 0.051 | 0.074 | 0.057 |
+| (information) | tx_axes.phase_imbalance_deg | | 0.53 | -0.15 | 0.49 |
+| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 40.8 (8 samples from 40.8 to 48.4) | | |
+| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 40.8, met | | |
+| array_inl (own row) | array_codes.array_inl_lsb | at most 0.5 LSB | below 0.0001 | below 0.0001 | below 0.0001 |
+| cascode_source (own row) | cascode_op.casc_source_v | at least 0.35 V | 0.591 | 0.383 | 0.798 |
+| cascode_margin_low_vdd (own row) | cascode_op.casc_margin_v at 1.62 V | at least 0 V, fast_hot | | | 0.033 |
+| supply_impedance (own row) | supply_ac.z_peak_ohm at -40 C and 85 C | at most 6.3 ohm | 5.07, 5.10 | 4.95, 5.27 | 5.63, 5.46 |
 
-The design runs below are make targets, each run once at the corner given.
+The sign-off run ended `SIGNOFF OPEN` for hydrac, open only for the seven rows whose model and decoder benches are not built yet, and `SIGNOFF PASS` for the clock generator's own configuration (`signoff/clkgen.toml`), which judges it on its layout as listed below.
 
-| Run | Corner | Figures |
-|---|---|---|
-| make balun (balun_ac) | typical | Zin 199.1 - j2.7 ohm at 433.92 MHz with the core's drains, balun loss 0.70 dB |
-| make supply (supply_ac) | typical | peak supply impedance 5.91 ohm at 628 MHz (limit 6.3 ohm) |
-| make cascode (cascode_op) | slow_cold | cascode source 0.428 V (limit at least 0.35 V), cell 191 uA |
-| make cascode (cascode_op) | fast_hot | cascode Vds - Vdsat 0.051 V at a 0.85 V trough, cell 221 uA |
-| clkgen_tb | typical | pulse widths 576 to 578 ps (25 %), quadrature error 0.07 deg in every sign state |
-| clkgen_tb, fclk = 2.26 GHz | slow_cold | counter divides correctly, quadrature error 0.12 deg |
-| make offsets (tx_modes with the code edge 0.125, 0.375, 0.625 and 0.875 of a clk_code period before capture) | typical | low_drop_db 12.521, 12.517, 12.531 and 12.531 dB; full-range carrier 8.851, 8.854, 8.845 and 8.856 dBm; all within 0.02 dB. The first two captured at the first clk_code edge after reset (commit ffdf340), the last two at the second (the present target), because a lead of 0.625 or more fell inside reset at the first edge. |
-| make iref, iref 47.5 uA | slow_cold | pout 7.37 dBm, quadrant error -37.7 dB |
-| make iref, iref 52.5 uA | fast_hot | pout 9.64 dBm, quadrant error -37.0 dB, supply 50.0 mW |
+| Check | Result |
+|---|---|
+| drc (KLayout deck and Magic) | no violation |
+| lvs | 247 devices and 10 ports match |
+| pex (capacitance only) | 505.7 fF of wiring, 2,592 um2 |
+| clkgen_quadrature (at most 2 deg) | 0.139, 0.164 and 0.136 deg at typical, slow_cold and fast_hot |
+| clkgen_divider_margin (divides at 2.26 GHz at slow_cold) | divides |
+| fault sign_mux_slip (I selects exchanged in schematic and layout) | caught by clkgen_quadrature, 90.1 to 180.1 deg |
+| fault clkgen_layout_slip (ph270 routed to a ph90 mux gate) | caught by lvs |
+| fault thermometer_rows (in hydrac.toml) | caught by array_inl |
 
-The runs of balun_ac, supply_ac, cascode_op and clkgen_tb were made on commit f676ea9, the others on commit 8bf406a or later, whose decks are the same but for comments.
+## 4 Design runs
 
-The spectrum that the main job (`make tx`) wrote from its run on commit f676ea9 shows, at (63,63), the carrier at 8.8 dBm, the third harmonic 20 dB below it and every other product more than 40 dB below it.
+The design runs below are make targets. Each was run once, at the corners and on the commit given, and is not part of CI.
 
-## 4 Budgets
+| Run | Corners | Figures | Commit |
+|---|---|---|---|
+| make settle (tx_settle: turn-on and a 90-degree step, each held 24 periods) | typical, slow_cold, fast_hot | Worst window of a 12-period hold against the 24-period reference: 0.022 dB and 0.055 deg, 0.015 dB and 0.033 deg, 0.009 dB and 0.018 deg. Worst window of an 8-period hold: 0.074 dB and 0.151 deg, 0.072 dB and 0.079 deg, 0.031 dB and 0.095 deg, so 8-period holds are not taken. | 1b79ee0 |
+| make settle with the former bias | typical | Worst 12-period window 0.123 dB and 0.242 deg, 8-period window 0.184 dB | d265ef8 |
+| make superposition (tx_superposition) | typical, slow_cold, fast_hot | superposition_db 0.225, 0.134 and 0.176 dB (budget 0.2 dB); irr_db 45.3, 47.0 and 45.4 dBc | 1b79ee0 |
+| make bias (bias_ac) | typical, slow_cold, fast_hot | path isolation at 868 MHz 46.4, 50.0 and 42.8 dB; common-mode time constant 6.2, 6.5 and 5.7 ns; bias current 1.67, 1.62 and 1.70 mA | 1b79ee0 |
+| make cascode (cascode_op) | slow_cold, fast_hot | cascode source 0.383 V and cell 190.2 uA at slow_cold; cascode Vds - Vdsat 0.099 V at a 0.85 V trough and cell 217.4 uA at fast_hot | 1b79ee0 |
+| make crossed | ss -40 C 1.98 V, ff 85 C 1.62 V, ss with low passives, ff with high passives | see below | 1b79ee0 (0d33aad for the extracted clock generator) |
+| solver setting (tx_quadrants with reltol 2e-3, and with reltol 3e-3 and xtrtol 3) | typical | segment phasors normalised to the first within 0.030 dB and 0.10 deg, pout_dbm 8.640 and 8.584, quad_error_db -38.04 and -37.17 dB, 939 and 515 CPU s | d265ef8 |
 
-The budgets of the architecture are compared below with what was measured. The CPU figures come from the same sign-off run, in which seven ngspice runs shared the machine's eight cores, so they read somewhat high.
+The tail of the turn-on at typical (make settle, commit 1b79ee0) is listed below against the carrier of periods 21 to 24.
+
+| Period | 4 | 5 | 6 | 8 | 10 | 12 | 16 | 20 |
+|---|---|---|---|---|---|---|---|---|
+| Carrier (dB) | +0.089 | +0.113 | +0.076 | +0.044 | +0.024 | +0.005 | +0.004 | +0.006 |
+| Phase (deg) | +0.30 | +0.09 | -0.02 | +0.07 | -0.03 | +0.02 | +0.02 | +0.01 |
+
+The crossed corners take each block's shortest bench to the crossings of the specification's ranges. Every block works there, and the table below gives the figures.
+
+| Bench | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, -40 C, 1.62 V, low passives | ff, 85 C, 1.98 V, high passives |
+|---|---|---|---|---|
+| clkgen_tb, extracted: divides, worst quadrature error | yes, 0.149 deg | yes, 0.172 deg | yes, 0.143 deg | yes, 0.154 deg |
+| clkgen_tb at 2.26 GHz, extracted | divides | divides | divides (quadrature error 1.8 deg) | divides |
+| cascode_op: cell, cascode source, margin at the 0.85 V trough | 212.8 uA, 0.666 V, 0.308 V | 198.7 uA, 0.510 V, 0.033 V | 190.2 uA, 0.383 V, 0.238 V | 217.4 uA, 0.798 V, 0.099 V |
+| array_codes: INL | below 0.0001 LSB | below 0.0001 LSB | below 0.0001 LSB | below 0.0001 LSB |
+| supply_ac: peak impedance | 4.95 ohm | 5.46 ohm | 5.63 ohm | 5.26 ohm |
+| decoder_cosim | no mismatch | no mismatch | no mismatch | no mismatch |
+
+Two blocks failed at the crossings before they were mended (doc/failures.md, items 6 and 7). The cascode had -0.001 V of margin fast, hot and at 1.62 V, and the supply peak reached 6.73 ohm with low passives at -40 C and 6.47 ohm at fast_hot. Both cases stay as the project's rows cascode_margin_low_vdd and supply_impedance. `make crossed` took 8.3 CPU minutes for the block benches on the schematic and 5.5 for the two clock generator benches on the extracted netlist.
+
+The runs make offsets and make iref (the code lead against the capture edge, and iref at 47.5 and 52.5 uA) were made on commit 8bf406a with the former bias and clock generator, and were not run again on this design. balun_ac is listed in signoff/pending, because its figure on this design is not understood.
+
+## 5 Budgets
+
+The budgets of the architecture are compared below with what was measured.
 
 | Quantity | Budget | Measured | Run |
 |---|---|---|---|
-| CPU per simulated ns, tx_quadrants | 10 min a deck | 15.1 s/ns at typical and 12.9 s/ns at slow_cold, 30 and 26 min for 121 ns | signoff run, commit 8bf406a |
-| Transistors in a transmitter deck | about 4,100 | 3,781 (clock generator 239, arrays 2 x 1,751) | counted from the netlist of that run |
-| Memory of one ngspice run | | 2.85 GB | same run |
-| Whole sign-off run | 45 min on 8 cores, 200 CPU min | 127 min and 535 CPU min, with `-j 5` and two or three other ngspice runs on the machine | same run |
-| Supply power at typical | 40 mW | 39.4 mW | tx_quadrants |
-| Drain swing at fast_hot | at most 0.85 V a side | cell current 221 uA, about 0.9 V a side | cascode_op, array_codes |
+| Output power at slow_cold | at least 6.8 dBm | 6.70 dBm, missed (listed in signoff/pending) | tx_quadrants, CI run |
+| Supply power at typical | at most 42 mW | 39.43 mW | tx_quadrants, CI run |
+| Drain swing | at most 0.85 V a side | cell 217.4 uA at fast_hot, about 0.89 V a side, missed; the cascode keeps 0.099 V at a 0.85 V trough | make cascode |
+| Cascode source at slow_cold | at least 0.35 V | 0.383 V | cascode_source row |
+| Settling from a code edge | every 12-period window within 0.05 dB and 0.3 deg; aim at 8-period holds | 0.022 dB and 0.055 deg at worst; 8-period windows up to 0.074 dB, so 12-period holds stay | make settle |
+| vbias ripple and isolation | at most 2 mV, 30 dB at 868 MHz | 42.8 to 50.0 dB; ripple 14 mV peak to peak on each path node and 2.3 mV on the main node, missed | make bias, tx_settle with node saves |
+| Superposition | within 0.2 dB | 0.134 to 0.225 dB, missed at typical | make superposition |
+| TSPC counter toggle rate | at least 2.26 GHz at slow_cold | divides up to 2.31 GHz, extracted | clkgen_divider_margin row and its sweep |
+| Supply resonance peak | at most 6.3 ohm | 5.63 ohm at worst | supply_impedance row |
+| One transmitter deck | at most 8 CPU s a simulated ns | 5.1 to 5.9 s | CI run, deck table below |
+| Transistors in a transmitter deck | | 3,321 (clock generator 247, arrays 2 x 1,499, bias 52) | counted from the netlists |
+| Whole CI | at most 45 min and 150 CPU min on 8 cores, aiming at 30 min and 100 CPU min | 38.4 min and 137.6 CPU min (8,191 s user and 75 s system), unloaded, with four runs at once | `/usr/bin/time -v bash .ci/run` on a fresh clone of e190970 |
 
-A transmitter deck overruns its budget of 10 minutes by a factor of two to three, and the whole run overruns its budget too. The decks hold reset for 5 ns and run ngspice with KLU, device bypass and a relative tolerance of 2e-3. A relative tolerance of 3e-3 took a further 21 % off tx_axes at typical but moved its image rejection from 51.6 to 53.9 dBc, so it was not taken.
+The run cost of the sign-off run is given deck by deck below. Each deck runs single-threaded and four ran at once on the eight cores with nothing else on the machine, so each run's wall time from its deck's start to the end of its log stands for its CPU time, set-up of about 15 s included. The transmitter decks took 127.6 of the 137.6 CPU minutes. Holds are 12 carrier periods, and reset lasts 5 ns.
 
-## 5 Use
+| Deck | Simulated ns | Runs | CPU s a simulated ns |
+|---|---|---|---|
+| tx_quadrants | 121.5 | 3 (668, 622 and 720 s) | 5.5, 5.1 and 5.9 |
+| tx_modes | 93.9 | 3 (511, 488 and 550 s) | 5.4, 5.2 and 5.9 |
+| tx_axes | 66.2 | 3 corners and 8 samples (345 to 387 s) | 5.2 to 5.9 |
+| the rest: array_codes, cascode_op, supply_ac, the thermometer fault, the clock generator's configuration, the layout build and pytest | | | 10 CPU minutes together |
+
+On a two-core machine the same run would take about 70 minutes (137.6 CPU minutes over two cores). That is an estimate, not a run.
+
+## 6 Use
 
 The project needs the machine's ngspice 45 (with d_cosim and KLU), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
 
@@ -124,4 +172,4 @@ The tests run the measurement's own tests and then `signoff run` on each configu
 
     make test
 
-Design runs are make targets: `make balun`, `make supply`, `make cascode`, `make offsets` and `make iref`.
+The main job installs the Python packages first (`make deps`), as `.ci/run` does. Design runs are make targets: `make settle`, `make superposition`, `make bias`, `make cascode`, `make supply`, `make balun`, `make crossed`, `make offsets` and `make iref`. `make layout` builds the clock generator's GDS under build/ and `make layout-png` its picture.

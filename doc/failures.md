@@ -61,3 +61,9 @@ Fix: every slice and multiplexer group routes alike, each AND gate sits between 
 The schematic divided at 2.6 GHz, but the drawn counter failed above 1.85 GHz at slow_cold against the 2.26 GHz budget. Each flip-flop took its data from the phase net, so the 23 fF phase routes sat inside the counter loop. With them taken out, the flip-flop itself was the limit, because its precharged node reached only about 1.25 V in the short clock-low time behind clock edges of 114 ps.
 
 Fix: each flip-flop takes its data straight from the one before it, with a drive inverter to its phase route, the clock buffer is sized at a fanout of four, and the TSPC precharge pfet went from 1.0 to 2.0 um. The extracted counter divides up to 2.31 GHz at slow_cold, and the row clkgen_divider_margin holds 2.26 GHz.
+
+## 11. Output power 0.6 to 1.0 dB lower with the drawn clock generator
+
+With the extracted clock generator in every deck, pout_dbm read 7.97, 6.70 and 8.80 dBm at typical, slow_cold and fast_hot (CI run of commit e190970) against 8.68, 7.73 and 9.38 dBm with the schematic of the first cut. At slow_cold it misses the 6.8 dBm budget, though it meets the specification's 6 dBm. The drawn LO pulses at the crossed corners are 496 to 553 ps wide against a quarter period of 576 ps, because the AND gates were balanced for the schematic's edges. A pulse of that width carries 0.3 to 1.1 dB less fundamental.
+
+Not mended yet: the AND gates must be resized for the drawn edges and the trims refitted. The miss stays in signoff/pending.
