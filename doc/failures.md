@@ -64,6 +64,6 @@ Fix: each flip-flop takes its data straight from the one before it, with a drive
 
 ## 11. Output power 0.6 to 1.0 dB lower with the drawn clock generator
 
-With the extracted clock generator in every deck, pout_dbm read 7.97, 6.70 and 8.80 dBm at typical, slow_cold and fast_hot (CI run of commit e190970) against 8.68, 7.73 and 9.38 dBm with the schematic of the first cut. At slow_cold it misses the 6.8 dBm budget, though it meets the specification's 6 dBm. The drawn LO pulses at the crossed corners are 496 to 553 ps wide against a quarter period of 576 ps, because the AND gates were balanced for the schematic's edges. A pulse of that width carries 0.3 to 1.1 dB less fundamental.
+With the extracted clock generator in every deck, pout_dbm read 7.97, 6.70 and 8.80 dBm at typical, slow_cold and fast_hot (CI run of commit e190970) against 8.68, 7.73 and 9.38 dBm with the schematic of the first cut. At slow_cold it misses the 6.8 dBm budget, though it meets the specification's 6 dBm. The bias, the cascode length and the clock generator all changed between the two runs, and the cause was not isolated by a run. The likely one is pulse width: the drawn LO pulses at the crossed corners are 496 to 553 ps wide against a quarter period of 576 ps, because the AND gates were balanced for the schematic's edges, and a pulse of that width carries 0.3 to 1.1 dB less fundamental.
 
 Not mended yet: the AND gates must be resized for the drawn edges and the trims refitted. The miss stays in signoff/pending.
