@@ -141,7 +141,7 @@ The budgets of the architecture are compared below with what was measured.
 | Drain swing | at most 0.85 V a side | cell 217.4 uA at fast_hot, about 0.89 V a side, missed; the cascode keeps 0.099 V at a 0.85 V trough | make cascode |
 | Cascode source at slow_cold | at least 0.35 V | 0.383 V | cascode_source row |
 | Settling from a code edge | every 12-period window within 0.05 dB and 0.3 deg; aim at 8-period holds | 0.022 dB and 0.055 deg at worst; 8-period windows up to 0.074 dB, so 12-period holds stay | make settle |
-| vbias ripple and isolation | at most 2 mV, 30 dB at 868 MHz | 42.8 to 50.0 dB; ripple 14 mV peak to peak on each path node and 2.3 mV on the main node, missed | make bias, tx_settle with node saves |
+| vbias ripple and isolation | at most 2 mV, 30 dB at 868 MHz | 42.8 to 50.0 dB; ripple 14 mV peak to peak on each path node and 2.3 mV on the main node at typical, missed | make bias; a tx_settle run at typical with the vbias nodes saved, made outside the committed deck |
 | Superposition | within 0.2 dB | 0.134 to 0.225 dB, missed at typical | make superposition |
 | TSPC counter toggle rate | at least 2.26 GHz at slow_cold | divides up to 2.31 GHz, extracted | clkgen_divider_margin row and its sweep |
 | Supply resonance peak | at most 6.3 ohm | 5.63 ohm at worst | supply_impedance row |
@@ -162,7 +162,7 @@ On a two-core machine the same run would take about 70 minutes (137.6 CPU minute
 
 ## 6 Use
 
-The project needs the machine's ngspice 45 (with d_cosim and KLU), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
+The project needs the machine's ngspice 45 (with d_cosim and KLU), Icarus Verilog 13, Magic, Netgen, KLayout with its Python module under `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
 
 The main job runs the transmitter at typical, prints its figures and writes a spectrum plot (`build/tx_quadrants_spectrum.png`):
 
