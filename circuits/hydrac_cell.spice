@@ -48,7 +48,8 @@ XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.
 XMT0 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT1 f1   vbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.35 nf=3 ad=4.35 as=4.35 pd=11.74 ps=11.74
 
-* range switch, low range keeps finger 0 alone (-12.04 dB)
+* Range switch, 1.5 um for each finger it carries, as the three switches
+* it replaced. The low range keeps finger 0 alone (-12.04 dB).
 XMR1 tail range f1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=3 ad=1.31 as=1.31 pd=6.04 ps=6.04
 
 .ends hydrac_cell

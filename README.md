@@ -24,7 +24,7 @@ HYDRAC is a 2 x 7-bit Cartesian I/Q RF-DAC for 433.92 MHz on SKY130 (sky130A). I
 
 The clock generator divides the pin clock by four in a TSPC Johnson counter whose four phases come from rising edges of the one clock. Each flip-flop takes its data straight from the one before it, and each output reaches its phase route through a small drive inverter and the phase inverter, so the long phase routes stay out of the counter loop. A NAND multiplexer on each path swaps its phase pairs under the path's sign bit, and NAND-plus-inverter gates form the four 25 % pulses. A pulse rises on one counter stage and falls on the other. The clock generator is drawn (`layout/hydrac_clkgen.py`), and every transmitter bench simulates its extracted netlist.
 
-Each unit cell holds a tail of four 50 uA fingers mirrored from iref, two data-gated nfet_01v8 switches (lo AND en) and two nfet_g5v0d10v5 cascodes whose gates sit at vdd. Fingers 1 to 3 are one three-finger device behind one range switch, so the low range keeps one finger in four (-12.04 dB). The bias mirrors iref into a main diode of 28 tail-finger units at 1.4 mA, whose low 1/gm lets the common charge step of a code change recover in about 6 ns. Each path then takes its bias through its own 104 ohm kit resistor and 20 pF MIM capacitor, which isolate the paths by 43 to 50 dB at twice the carrier. The thermometer decoder (`rtl/hydrac_decoder.sv`) registers the codes on clk_code, the carrier divided by four. In the transmitter benches it runs as RTL in Icarus through ngspice's d_cosim, and each of its outputs reaches the cells through a sky130_fd_sc_hd buffer.
+Each unit cell holds a tail of four 50 uA fingers mirrored from iref, two data-gated nfet_01v8 switches (lo AND en) and two nfet_g5v0d10v5 cascodes whose gates sit at vdd. Fingers 1 to 3 are one three-finger device behind one range switch, so the low range keeps one finger in four (-12.04 dB). The bias mirrors iref into a main diode of 28 tail-finger units at 1.4 mA, whose low 1/gm lets the common charge step of a code change recover in about 6 ns (make bias, commit 1b79ee0). Each path then takes its bias through its own 104 ohm kit resistor and 20 pF MIM capacitor, which isolate the paths by 43 to 50 dB at twice the carrier. The thermometer decoder (`rtl/hydrac_decoder.sv`) registers the codes on clk_code, the carrier divided by four. In the transmitter benches it runs as RTL in Icarus through ngspice's d_cosim, and each of its outputs reaches the cells through a sky130_fd_sc_hd buffer.
 
 The blocks and their files are listed below.
 
@@ -143,20 +143,20 @@ The budgets of the architecture are compared below with what was measured.
 | Settling from a code edge | every 12-period window within 0.05 dB and 0.3 deg; aim at 8-period holds | 0.022 dB and 0.055 deg at worst; 8-period windows up to 0.074 dB, so 12-period holds stay | make settle |
 | vbias ripple and isolation | at most 2 mV, 30 dB at 868 MHz | 42.8 to 50.0 dB; ripple 14 mV peak to peak on each path node and 2.3 mV on the main node at typical, missed | make bias; a tx_settle run at typical with the vbias nodes saved, made outside the committed deck |
 | Superposition | within 0.2 dB | 0.134 to 0.225 dB, missed at typical | make superposition |
-| TSPC counter toggle rate | at least 2.26 GHz at slow_cold | divides up to 2.31 GHz, extracted | clkgen_divider_margin row and its sweep |
+| TSPC counter toggle rate | at least 2.26 GHz at slow_cold | divides up to 2.31 GHz, extracted | clkgen_divider_margin row; a frequency sweep of the extracted clock generator on the files of commit 1c94167 |
 | Supply resonance peak | at most 6.3 ohm | 5.63 ohm at worst | supply_impedance row |
-| One transmitter deck | at most 8 CPU s a simulated ns | 5.1 to 5.9 s | CI run, deck table below |
+| One transmitter deck | at most 8 CPU s a simulated ns | at most 5.1 to 5.9 s, bounded by wall time | CI run, deck table below |
 | Transistors in a transmitter deck | | 3,321 (clock generator 247, arrays 2 x 1,499, bias 52) | counted from the netlists |
 | Whole CI | at most 45 min and 150 CPU min on 8 cores, aiming at 30 min and 100 CPU min | 38.4 min and 137.6 CPU min (8,191 s user and 75 s system), unloaded, with four runs at once | `/usr/bin/time -v bash .ci/run` on a fresh clone of e190970 |
 
-The run cost of the sign-off run is given deck by deck below. Each deck runs single-threaded and four ran at once on the eight cores with nothing else on the machine, so each run's wall time from its deck's start to the end of its log stands for its CPU time, set-up of about 15 s included. The transmitter decks took 127.6 of the 137.6 CPU minutes. Holds are 12 carrier periods, and reset lasts 5 ns.
+The run cost of the sign-off run is given deck by deck below. No /usr/bin/time ran around a single deck in CI, so the table gives each run's wall time, from its deck's start to the end of its log, set-up of about 15 s included. Each run is single-threaded and four ran at once on the eight cores with nothing else on the machine, so a run's wall time bounds its CPU time from above. The transmitter runs add up to 127.6 minutes of wall time; the whole run's 137.6 CPU minutes come from /usr/bin/time. Holds are 12 carrier periods, and reset lasts 5 ns.
 
-| Deck | Simulated ns | Runs | CPU s a simulated ns |
+| Deck | Simulated ns | Runs (wall s) | Wall s a simulated ns |
 |---|---|---|---|
 | tx_quadrants | 121.5 | 3 (668, 622 and 720 s) | 5.5, 5.1 and 5.9 |
 | tx_modes | 93.9 | 3 (511, 488 and 550 s) | 5.4, 5.2 and 5.9 |
 | tx_axes | 66.2 | 3 corners and 8 samples (345 to 387 s) | 5.2 to 5.9 |
-| the rest: array_codes, cascode_op, supply_ac, the thermometer fault, the clock generator's configuration, the layout build and pytest | | | 10 CPU minutes together |
+| the rest: array_codes, cascode_op, supply_ac, the thermometer fault, the clock generator's configuration, the layout build and pytest | | | about 10 CPU minutes together, the whole run less the transmitter runs |
 
 On a two-core machine the same run would take about 70 minutes (137.6 CPU minutes over two cores). That is an estimate, not a run.
 

@@ -48,7 +48,7 @@ Fix: 10 pF plain and 90 pF behind the 4 ohm resistor in place of 20 pF and 80 pF
 
 A per-period DFT of tx_quadrants showed the full-code carrier peaking in the 5th period after turn-on and falling by 0.16 dB over the next 83 ns. The main vbias node recovered from the common charge step of all tails through the 1/gm of a four-unit diode (about 466 ohm) and 50 pF, a time constant near 28 ns, and the per-path filters pass a common step. The settling refusal compares the two halves of one window and could not see it.
 
-Fix: a main diode of 28 units at 1.4 mA, path resistors of 104 ohm and 30 pF on the main node, which bring the recovery to about 6 ns (bias_ac). Three settings were run at the three corners: 24 units with 20 pF on the main node missed by 0.003 dB at slow_cold, 28 units with 75 ohm met the budget but rippled 3 mV on the main node, and the last met it with 2.2 mV. `make settle` now holds every 12-period window within 0.022 dB and 0.06 deg.
+Fix: a main diode of 28 units at 1.4 mA, path resistors of 104 ohm and 30 pF on the main node, which bring the recovery to about 6 ns (make bias, commit 1b79ee0). Three settings were run at the three corners: 24 units with 20 pF on the main node missed by 0.003 dB at slow_cold, 28 units with 75 ohm met the budget but rippled 3 mV on the main node, and the last met it with 2.2 mV. `make settle` (commit 1b79ee0) now holds every 12-period window within 0.022 dB and 0.06 deg.
 
 ## 9. Clock generator layout, quadrature error up to 3.3 deg
 
@@ -60,7 +60,7 @@ Fix: every slice and multiplexer group routes alike, each AND gate sits between 
 
 The schematic divided at 2.6 GHz, but the drawn counter failed above 1.85 GHz at slow_cold against the 2.26 GHz budget. Each flip-flop took its data from the phase net, so the 23 fF phase routes sat inside the counter loop. With them taken out, the flip-flop itself was the limit, because its precharged node reached only about 1.25 V in the short clock-low time behind clock edges of 114 ps.
 
-Fix: each flip-flop takes its data straight from the one before it, with a drive inverter to its phase route, the clock buffer is sized at a fanout of four, and the TSPC precharge pfet went from 1.0 to 2.0 um. The extracted counter divides up to 2.31 GHz at slow_cold, and the row clkgen_divider_margin holds 2.26 GHz.
+Fix: each flip-flop takes its data straight from the one before it, with a drive inverter to its phase route, the clock buffer is sized at a fanout of four, and the TSPC precharge pfet went from 1.0 to 2.0 um. A frequency sweep of the extracted clock generator (the files of commit 1c94167) found the extracted counter dividing up to 2.31 GHz at slow_cold, and the row clkgen_divider_margin holds 2.26 GHz.
 
 ## 11. Output power 0.6 to 1.0 dB lower with the drawn clock generator
 
