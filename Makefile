@@ -72,16 +72,19 @@ cascode:
 # after reset.
 offsets: all
 	$(SIM) tx_modes --corner typical --samples 0 -j $(JOBS) \
-	    --at code_lead=0.125,0.375,0.625,0.875 --at t_capture=19.15e-9
+	    --at code_lead=0.125,0.375,0.625,0.875 --at t_capture=14.54e-9
 
 # iref at the ends of its 5 % tolerance, each at its harder corner
 iref: all
 	$(SIM) tx_quadrants --corner slow_cold --at iref_ua=47.5
 	$(SIM) tx_quadrants --corner fast_hot --at iref_ua=52.5
 
-# Turn-on and one 90-degree step, each held 24 periods, at every corner
+# Every code step of the transmitter benches, each held 16 periods, at
+# every corner
 settle: all
-	$(SIM) tx_settle --corner typical,slow_cold,fast_hot -j $(JOBS)
+	$(SIM) tx_settle_quadrants --corner typical,slow_cold,fast_hot -j $(JOBS)
+	$(SIM) tx_settle_modes --corner typical,slow_cold,fast_hot -j $(JOBS)
+	$(SIM) tx_settle_axes --corner typical,slow_cold,fast_hot -j $(JOBS)
 
 # Axis codes against full code, |P(63,0) + P(0,63)| / |P(63,63)|
 superposition: all

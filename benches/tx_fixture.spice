@@ -1,8 +1,9 @@
 * ============================================================================
 * tx_fixture.spice  transmitter bench fixture around hydrac_top
 * ============================================================================
-* Included by tx_quadrants, tx_modes and tx_axes. Each deck sets the codes
-* of its segments on xcodes and the start state of the counters with .ic.
+* Included by every transmitter deck. Each deck sets the code and the hold
+* (seg<k>_h, in clk_code periods) of its segments on xcodes; tx_run sets the
+* start state of the counters with .ic.
 
 .include ../circuits/hydrac_top.spice
 .include ../circuits/hydrac_array.spice
@@ -15,8 +16,7 @@
 .param t_carrier = {1/433.92e6}
 .param t_clk     = {t_carrier/4}
 .param t_code    = {4*t_carrier}
-.param t_segment = {hold_codes*t_code}
-.param t_reset   = 5n
+.param t_reset   = 0.3n
 .param t_edge    = 100p
 .param code_lead = 0.5
 .param iref_ua   = 50
@@ -39,6 +39,7 @@ rclk    clk_src clk4x   50
 iiref   vdd     iref    {iref_ua*1u}
 riref   vdd     iref    1meg
 
+* Reset ends before the first code change, at t_capture - code_lead * t_code.
 vrst    rst_src 0       pwl(0 0 {t_reset} 0 {t_reset+t_edge} {vdd})
 rrst    rst_src rst_n   50
 
@@ -73,39 +74,40 @@ rbit src pin 50
 * Sign-magnitude codes and range for up to five segments
 * ----------------------------------------------------------------------------
 * bit n of a magnitude m is floor(m/2^n) - 2 floor(m/2^(n+1)).
+* Segment k holds its code for h<k> clk_code periods.
 .subckt code_source ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0 rng
 + t_first=0 i1=0 i2=0 i3=0 i4=0 i5=0 q1=0 q2=0 q3=0 q4=0 q5=0 r1=1 r2=1 r3=1 r4=1 r5=1
++ h1=3 h2=3 h3=3 h4=3
 .param t_lead = {code_lead*t_code}
 .param t1 = {t_first - t_lead}
-.param t2 = {t1 + t_segment}
-.param t3 = {t2 + t_segment}
-.param t4 = {t3 + t_segment}
-.param t5 = {t4 + t_segment}
+.param t2 = {t1 + h1*t_code}
+.param t3 = {t2 + h2*t_code}
+.param t4 = {t3 + h3*t_code}
+.param t5 = {t4 + h4*t_code}
 xi6 ci6 code_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5}
 + b1={i1<0} b2={i2<0} b3={i3<0} b4={i4<0} b5={i5<0}
 xq6 cq6 code_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5}
 + b1={q1<0} b2={q2<0} b3={q3<0} b4={q4<0} b5={q5<0}
-xi5 ci5 magnitude_bit t1={t1} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=5
-xi4 ci4 magnitude_bit t1={t1} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=4
-xi3 ci3 magnitude_bit t1={t1} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=3
-xi2 ci2 magnitude_bit t1={t1} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=2
-xi1 ci1 magnitude_bit t1={t1} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=1
-xi0 ci0 magnitude_bit t1={t1} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=0
-xq5 cq5 magnitude_bit t1={t1} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=5
-xq4 cq4 magnitude_bit t1={t1} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=4
-xq3 cq3 magnitude_bit t1={t1} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=3
-xq2 cq2 magnitude_bit t1={t1} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=2
-xq1 cq1 magnitude_bit t1={t1} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=1
-xq0 cq0 magnitude_bit t1={t1} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=0
+xi5 ci5 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=5
+xi4 ci4 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=4
+xi3 ci3 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=3
+xi2 ci2 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=2
+xi1 ci1 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=1
+xi0 ci0 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={i1} c2={i2} c3={i3} c4={i4} c5={i5} n=0
+xq5 cq5 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=5
+xq4 cq4 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=4
+xq3 cq3 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=3
+xq2 cq2 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=2
+xq1 cq1 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=1
+xq0 cq0 magnitude_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} c1={q1} c2={q2} c3={q3} c4={q4} c5={q5} n=0
 xrng rng code_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5}
 + b1={r1} b2={r2} b3={r3} b4={r4} b5={r5}
 .ends code_source
 
-.subckt magnitude_bit pin t1=0 c1=0 c2=0 c3=0 c4=0 c5=0 n=0
+.subckt magnitude_bit pin t1=0 t2=0 t3=0 t4=0 t5=0 c1=0 c2=0 c3=0 c4=0 c5=0 n=0
 .param m1 = {abs(c1)} m2 = {abs(c2)} m3 = {abs(c3)} m4 = {abs(c4)} m5 = {abs(c5)}
 .param w1 = {pow(2,n)} w2 = {pow(2,n+1)}
-xbit pin code_bit t1={t1} t2={t1+t_segment} t3={t1+2*t_segment} t4={t1+3*t_segment}
-+ t5={t1+4*t_segment}
+xbit pin code_bit t1={t1} t2={t2} t3={t3} t4={t4} t5={t5}
 + b1={floor(m1/w1)-2*floor(m1/w2)} b2={floor(m2/w1)-2*floor(m2/w2)}
 + b3={floor(m3/w1)-2*floor(m3/w2)} b4={floor(m4/w1)-2*floor(m4/w2)}
 + b5={floor(m5/w1)-2*floor(m5/w2)}
@@ -116,3 +118,4 @@ xcodes code_i6 code_i5 code_i4 code_i3 code_i2 code_i1 code_i0
 + t_first={t_capture} i1={seg1_i} i2={seg2_i} i3={seg3_i} i4={seg4_i} i5={seg5_i}
 + q1={seg1_q} q2={seg2_q} q3={seg3_q} q4={seg4_q} q5={seg5_q}
 + r1={seg1_r} r2={seg2_r} r3={seg3_r} r4={seg4_r} r5={seg5_r}
++ h1={seg1_h} h2={seg2_h} h3={seg3_h} h4={seg4_h}

@@ -2,8 +2,8 @@
 * ============================================================================
 * tx_modes.spice  full and low range at full code, and leakage at zero
 * ============================================================================
-* Each segment holds its code for hold_codes clk_code periods from its
-* capture edge.
+* Segment k holds its code for seg<k>_h clk_code periods (4 carrier periods
+* each) from its capture edge, as hydrac.rf expects for the bench.
 * The figures come from python3 -m hydrac.rf on the waveform written here.
 .include tx_fixture.spice
 
@@ -11,14 +11,14 @@
 * Segments
 * ----------------------------------------------------------------------------
 * first clk_code rise after reset, from the counter start state in tx_run
-.param t_capture = 9.93n
+.param t_capture = 5.32n
 .param seg1_i = 63   seg1_q = 63   seg1_r = 1
 .param seg2_i = 63   seg2_q = 63   seg2_r = 0
 .param seg3_i = 0    seg3_q = 0    seg3_r = 1
 .param seg4_i = 0    seg4_q = 0    seg4_r = 1
 .param seg5_i = 0    seg5_q = 0    seg5_r = 1
-.param hold_codes = 3
-.param t_stop = {t_capture + 3*t_segment + 1n}
+.param seg1_h = 3   seg2_h = 3   seg3_h = 2   seg4_h = 2
+.param t_stop = {t_capture + (seg1_h+seg2_h+seg3_h)*t_code + 1n}
 
 .include tx_run.spice
 .end

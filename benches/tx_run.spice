@@ -7,9 +7,12 @@
 * Counter start state
 * ----------------------------------------------------------------------------
 * The flip-flop outputs are dynamic while the clock is low, so the start
-* state is set here and never left to the operating point.
+* state is set here and never left to the operating point. The clk_code
+* divider starts two carrier periods ahead of its rising edge, so that the
+* first capture comes at 5.32 ns and the run spends no time before it
+* beyond the code lead.
 .ic v(xtop.xclk.q180)={vdd} v(xtop.xclk.q270)={vdd} v(xtop.xclk.q0)=0 v(xtop.xclk.q90)=0
-.ic v(xtop.xclk.code1)=0 v(xtop.xclk.code2)=0
+.ic v(xtop.xclk.code1)={vdd} v(xtop.xclk.code2)={vdd}
 
 * ----------------------------------------------------------------------------
 * Run and waveform

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from hydrac.rf import COMMON_COLUMNS, FULL_SCALE, OMEGA, dbm, decibels, settled_phasor, window
+from hydrac.rf import COMMON_COLUMNS, FULL_SCALE, OMEGA, bench_holds, dbm, decibels, settled_phasor, window
 from hydrac.segments import describe, find_segments
 from hydrac.wave import MeasureError, wave_argument, read_wave, run_command
 
@@ -39,8 +39,8 @@ def harmonic_phasor(time, value, start, stop, order):
 def harmonic_figures(wave):
     wave.require(COMMON_COLUMNS)
 
-    # last segment at full code, as the carrier figures take it
-    segments = {segment.key: segment for segment in find_segments(wave)}
+    # last segment at full code of a tx_quadrants run, as the carrier figures take it
+    segments = {segment.key: segment for segment in find_segments(wave, holds=bench_holds("tx_quadrants"))}
     if FULL_SCALE not in segments:
         raise MeasureError(f"{wave.path}: no segment at code {describe(FULL_SCALE)}")
     segment = segments[FULL_SCALE]

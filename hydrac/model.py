@@ -446,7 +446,7 @@ def bench_inl(folder):
 def bench_agreement(folder):
     table, _ = array_tables(folder)
     wave = simulate("tx_superposition", folder)
-    segments = {segment.key: segment for segment in find_segments(wave)}
+    segments = {segment.key: segment for segment in find_segments(wave, holds=rf.bench_holds("tx_superposition"))}
     keys = {"i_axis": (CELLS, 0, True), "q_axis": (0, CELLS, True), "full": (CELLS, CELLS, True)}
     missing = [key for key in keys.values() if key not in segments]
     if missing:

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from hydrac.rf import BENCHES, COMMON_COLUMNS, FULL_SCALE, LOAD_OHM, quadrant_figures, settled_phasor
+from hydrac.rf import BENCHES, COMMON_COLUMNS, FULL_SCALE, LOAD_OHM, bench_codes, bench_holds, quadrant_figures, settled_phasor
 from hydrac.segments import CARRIER_HZ, PERIOD, WINDOW_PERIODS, describe, find_segments
 from hydrac.wave import MeasureError, read_wave, run_command, take_option
 
@@ -16,7 +16,7 @@ POINTS    = 256
 HARMONICS = 5
 FLOOR_DBM = -100.0
 
-QUADRANTS   = BENCHES["tx_quadrants"]
+QUADRANTS   = bench_codes("tx_quadrants")
 TURNS       = np.array([1, 1j, -1, -1j])
 ERROR_SCALE = 20
 
@@ -38,7 +38,8 @@ def spectrum(wave, segment):
 
 def write_spectrum(wave, path, bench=None):
     wave.require(["time", "rf", "vdd_src", "clk_code", "rst_n"])
-    segment = next((segment for segment in find_segments(wave) if segment.key == FULL_SCALE), None)
+    holds = bench_holds(bench if bench in BENCHES else "tx_quadrants")
+    segment = next((segment for segment in find_segments(wave, holds=holds) if segment.key == FULL_SCALE), None)
     if segment is None:
         raise MeasureError(f"{wave.path}: no segment at code {describe(FULL_SCALE)} to plot")
     frequency, level = spectrum(wave, segment)
@@ -78,7 +79,7 @@ def quadrant_phasors(wave):
     fitted (63,63) corner lies at 45 degrees, where code (I, Q) puts it.
     """
     wave.require(COMMON_COLUMNS)
-    segments = {segment.key: segment for segment in find_segments(wave)}
+    segments = {segment.key: segment for segment in find_segments(wave, holds=bench_holds("tx_quadrants"))}
     for key in QUADRANTS:
         if key not in segments:
             raise MeasureError(f"{wave.path}: no segment at code {describe(key)} to plot")

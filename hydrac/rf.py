@@ -22,12 +22,25 @@ SMALL_DB   = 20.0
 
 FULL_SCALE = (63, 63, True)
 
+# Codes of each bench in order, with their holds in carrier periods. The
+# turn-on to full code, the range step and (63,63) after (0,63) keep 12
+# periods, because their 8-period windows read up to 0.08 dB from the
+# settled carrier (make settle). Every other step is within 0.05 dB and
+# 0.3 deg of it after 8 periods.
 BENCHES = {
-    "tx_quadrants": [(63, 63, True), (-63, 63, True), (-63, -63, True), (63, -63, True)],
-    "tx_modes":     [(63, 63, True), (63, 63, False), (0, 0, True)],
-    "tx_axes":          [(63, 0, True), (0, 63, True)],
-    "tx_superposition": [(63, 0, True), (0, 63, True), (63, 63, True)],
+    "tx_quadrants":     [((63, 63, True), 12), ((-63, 63, True), 8), ((-63, -63, True), 8), ((63, -63, True), 8)],
+    "tx_modes":         [((63, 63, True), 12), ((63, 63, False), 12), ((0, 0, True), 8)],
+    "tx_axes":          [((63, 0, True), 8), ((0, 63, True), 8)],
+    "tx_superposition": [((63, 0, True), 8), ((0, 63, True), 8), ((63, 63, True), 12)],
 }
+
+
+def bench_codes(bench):
+    return [key for key, _ in BENCHES[bench]]
+
+
+def bench_holds(bench):
+    return dict(BENCHES[bench])
 
 COMMON_COLUMNS = ["time", "rf", "vdd_src", "clk_code", "rst_n"] + CODE_COLUMNS
 SUPPLY_COLUMNS = ["i_vdd", "vpa_src", "i_vpa"]
@@ -159,8 +172,8 @@ def measure(bench, wave):
     wave.require(COMMON_COLUMNS + (SUPPLY_COLUMNS if bench == "tx_quadrants" else []))
 
     # last segment of each code
-    segments = {segment.key: segment for segment in find_segments(wave)}
-    codes = BENCHES[bench]
+    segments = {segment.key: segment for segment in find_segments(wave, holds=bench_holds(bench))}
+    codes = bench_codes(bench)
     for key in codes:
         if key not in segments:
             raise MeasureError(f"{wave.path}: bench {bench} has no segment at code {describe(key)}")

@@ -63,7 +63,9 @@ def nanoseconds(time):
 # Segment search
 # ----------------------------------------------------------------------------
 
-def find_segments(wave, hold=HOLD_PERIODS):
+def find_segments(wave, hold=HOLD_PERIODS, holds=None):
+    """Segments in capture order; holds maps a code to its hold in carrier periods, others take hold."""
+    holds = holds or {}
     time = wave.time
     level = wave.logic_threshold()
     reset = wave["rst_n"]
@@ -84,9 +86,12 @@ def find_segments(wave, hold=HOLD_PERIODS):
                            f"{nanoseconds(changes[-1])} (truncated waveform)")
     captured_at = edges[following]
 
+    captures = np.unique(captured_at)
     segments = []
-    for capture in np.unique(captured_at):
-        stop = capture + hold * PERIOD
+    for index, capture in enumerate(captures):
+        segment = _read_code(wave, capture, level, hold)
+        periods = holds.get(segment.key, hold)
+        stop = capture + periods * PERIOD
         if stop > time[-1] + END_SLACK:
             raise MeasureError(f"{wave.path}: the waveform ends at {nanoseconds(time[-1])}, before the window of "
                                f"the segment captured at {nanoseconds(capture)} closes at {nanoseconds(stop)} "
@@ -99,9 +104,15 @@ def find_segments(wave, hold=HOLD_PERIODS):
             early = inside & ((captured_at < stop - PERIOD / 2) | (changes < last - SAME_CHANGE))
             if early.any():
                 raise MeasureError(f"{wave.path}: the code changes at {nanoseconds(changes[early][0])}, inside "
-                                   f"the {hold}-period hold of the segment captured at {nanoseconds(capture)}")
+                                   f"the {periods}-period hold of the segment captured at {nanoseconds(capture)}")
 
-        segments.append(_read_code(wave, capture, level, hold))
+        # A longer hold would put the window before the end of the code.
+        if index + 1 < captures.size and captures[index + 1] > stop + PERIOD / 2:
+            raise MeasureError(f"{wave.path}: the segment captured at {nanoseconds(capture)} holds its code until "
+                               f"{nanoseconds(captures[index + 1])}, past the end of its {periods}-period hold "
+                               f"at {nanoseconds(stop)}")
+
+        segments.append(Segment(capture, segment.code_i, segment.code_q, segment.full, periods))
     return segments
 
 

@@ -100,6 +100,6 @@ def test_broken_waveform_is_refused(tmp_path, damage, message):
 
 
 def test_without_full_scale_segment_is_refused(tmp_path):
-    path = write_wave(tmp_path / "wave.txt", bench_wave(AXIS_CODES))
+    path = write_wave(tmp_path / "wave.txt", bench_wave(AXIS_CODES, holds=[12, 12]))
     with pytest.raises(MeasureError, match="no segment at code"):
         harmonic_figures(read_wave(path))

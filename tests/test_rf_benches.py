@@ -4,6 +4,7 @@
 
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -14,10 +15,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 import rf_waves
 from rf_waves import AXIS_CODES, MODE_CODES, QUADRANT_CODES, SUPERPOSITION_CODES, VDD, as_wave, bench_wave
-from hydrac.rf import measure
+from hydrac.rf import BENCHES, measure
 from hydrac.segments import find_segments
 from hydrac.wave import MeasureError
 
+ROOT   = Path(__file__).resolve().parent.parent
 PERIOD = rf_waves.PERIOD
 OMEGA  = rf_waves.OMEGA
 TURNS  = [cmath.exp(1j * math.pi * (0.25 + 0.5 * k)) for k in range(4)]
@@ -209,10 +211,10 @@ def test_truncated_window_is_refused():
 
 def test_code_change_inside_hold_is_refused():
     data = bench_wave(QUADRANT_CODES)
-    capture = rf_waves.capture_times(4)[1]
+    capture = rf_waves.capture_times(QUADRANT_CODES)[1]
     glitch = (data["time"] > capture + 4.5 * PERIOD) & (data["time"] < capture + 5.5 * PERIOD)
     data["cq0"] = np.where(glitch, VDD - data["cq0"], data["cq0"])
-    with pytest.raises(MeasureError, match="inside the 12-period hold"):
+    with pytest.raises(MeasureError, match="inside the 8-period hold"):
         measure("tx_quadrants", as_wave(data))
 
 
@@ -225,7 +227,7 @@ def test_missing_segment_is_named():
 
 def test_repeated_code_uses_the_last_segment():
     codes = [MODE_CODES[0], MODE_CODES[1], MODE_CODES[0], MODE_CODES[2]]
-    first_capture = rf_waves.capture_times(4)[0] + rf_waves.LATENCY
+    first_capture = rf_waves.capture_times(codes)[0] + rf_waves.LATENCY
     base = rf_waves.sine({MODE_CODES[2]: 0.001})
 
     def rf(time, code, start):
@@ -238,13 +240,47 @@ def test_repeated_code_uses_the_last_segment():
 
 def test_segment_codes_and_timing():
     codes = [(63, 0, True), (-0.0, 63, True), (-5, -0.0, False), (0, -63, True)]
-    wave = as_wave(bench_wave(codes, preset=(5, 5, True)))
-    segments = find_segments(wave)
+    holds = [8, 12, 12, 8]
+    wave = as_wave(bench_wave(codes, preset=(5, 5, True), holds=holds))
+    segments = find_segments(wave, holds={(63, 0, True): 8, (0, -63, True): 8})
     assert [segment.key for segment in segments] == [(63, 0, True), (0, 63, True), (-5, 0, False), (0, -63, True)]
-    captures = rf_waves.capture_times(4)
-    assert [segment.capture for segment in segments] == pytest.approx(list(captures), abs=1e-12)
-    assert segments[0].start == pytest.approx(captures[0] + 8 * PERIOD)
-    assert segments[0].stop == pytest.approx(captures[0] + 12 * PERIOD)
+    captures = rf_waves.capture_times(codes, holds)
+    # The random time grid cuts the corners of the clock ramps by a few ps.
+    assert [segment.capture for segment in segments] == pytest.approx(list(captures), abs=1e-11)
+    assert [segment.hold for segment in segments] == holds
+    assert segments[0].start - segments[0].capture == pytest.approx(4 * PERIOD)
+    assert segments[0].stop - segments[0].capture == pytest.approx(8 * PERIOD)
+    assert segments[1].start - segments[1].capture == pytest.approx(8 * PERIOD)
+    assert segments[1].stop - segments[1].capture == pytest.approx(12 * PERIOD)
+
+
+def test_hold_longer_than_the_bench_expects_is_refused():
+    # The window would sit 4 periods before the end of the code.
+    data = bench_wave(AXIS_CODES, holds=[12, 8])
+    with pytest.raises(MeasureError, match="past the end of its 8-period hold"):
+        measure("tx_axes", as_wave(data))
+
+
+def test_hold_shorter_than_the_bench_expects_is_refused():
+    data = bench_wave(QUADRANT_CODES, holds=[8, 8, 8, 8])
+    with pytest.raises(MeasureError, match="inside the 12-period hold"):
+        measure("tx_quadrants", as_wave(data))
+
+
+DECK_PARAMETER = re.compile(r"\b(seg\d)_([iqrh])\s*=\s*(-?\d+)")
+
+
+@pytest.mark.parametrize("bench", ["tx_quadrants", "tx_modes", "tx_axes", "tx_superposition"])
+def test_deck_holds_match_the_measurement(bench):
+    """Codes and holds of each deck, in carrier periods, against hydrac.rf.BENCHES."""
+    text = (ROOT / "benches" / f"{bench}.spice").read_text()
+    values = {f"{segment}_{name}": int(value) for segment, name, value in DECK_PARAMETER.findall(text)}
+    expected = BENCHES[bench]
+    deck = [((values[f"seg{k}_i"], values[f"seg{k}_q"], bool(values[f"seg{k}_r"])), 4 * values[f"seg{k}_h"])
+            for k in range(1, len(expected) + 1)]
+    assert deck == expected
+    total = "+".join(f"seg{k}_h" for k in range(1, len(expected) + 1))
+    assert f"t_stop = {{t_capture + ({total})*t_code + 1n}}" in text
 
 
 def test_negative_zero_codes_count_as_zero():

@@ -18,7 +18,7 @@ from command_line import FIGURE, assert_refused, garble, printed_figures, run_mo
 import rf_waves
 from rf_waves import BENCH_CODES, COLUMNS, QUADRANT_CODES, bench_wave, write_wave
 from hydrac.plot import main as plot_main, spectrum
-from hydrac.rf import main, measure
+from hydrac.rf import bench_holds, main, measure
 from hydrac.segments import find_segments
 from hydrac.wave import MeasureError, read_wave
 
@@ -172,7 +172,7 @@ def test_spectrum_levels(tmp_path):
     harmonic = 0.1 * np.cos(2 * rf_waves.OMEGA * data["time"] + 0.3)
     data["rf"] = data["rf"] + np.where(data["time"] > 30 * rf_waves.PERIOD, harmonic, 0.0)
     wave = rf_waves.as_wave(data)
-    frequency, level = spectrum(wave, find_segments(wave)[0])
+    frequency, level = spectrum(wave, find_segments(wave, holds=bench_holds("tx_quadrants"))[0])
     assert frequency[4] == pytest.approx(rf_waves.CARRIER_HZ)
     assert level[4] == pytest.approx(10 * math.log10(2 / 100 / 1e-3), abs=0.02)
     assert level[8] < -60

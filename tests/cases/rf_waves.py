@@ -20,6 +20,7 @@ EDGE          = 0.02 * PERIOD
 RESET_PERIODS = 3
 FIRST_CHANGE  = 6
 HOLD_PERIODS  = 12
+SHORT_HOLD    = 8
 CLOCK_PERIODS = 4
 LATENCY       = 0.5 * PERIOD
 
@@ -29,6 +30,10 @@ AXIS_CODES     = [(63, 0, True), (0, 63, True)]
 SUPERPOSITION_CODES = [(63, 0, True), (0, 63, True), (63, 63, True)]
 BENCH_CODES    = {"tx_quadrants": QUADRANT_CODES, "tx_modes": MODE_CODES, "tx_axes": AXIS_CODES,
                   "tx_superposition": SUPERPOSITION_CODES}
+
+# Codes that the benches hold for 8 periods; the turn-on to full code, the
+# range step and any other code keep 12.
+SHORT_CODES = {(-63, 63, True), (-63, -63, True), (63, -63, True), (0, 0, True), (63, 0, True), (0, 63, True)}
 
 BITS    = [f"c{path}{bit}" for path in "iq" for bit in range(6, -1, -1)]
 COLUMNS = ["time", "rf", "vdd_src", "i_vdd", "vpa_src", "i_vpa", "clk_code", "rst_n", "range_full"] + BITS
@@ -50,9 +55,16 @@ def code_bits(code):
     return [1.0 if full else 0.0] + bits
 
 
-def capture_times(count):
+def holds_of(codes):
+    """Hold of each code in carrier periods."""
+    return [SHORT_HOLD if normal(code) in SHORT_CODES else HOLD_PERIODS for code in codes]
+
+
+def capture_times(codes, holds=None):
     """Clock edge crossings that capture each code, in seconds."""
-    return (FIRST_CHANGE + 2 + HOLD_PERIODS * np.arange(count)) * PERIOD + EDGE / 2
+    holds = holds or holds_of(codes)
+    starts = np.concatenate(([0], np.cumsum(holds)[:-1]))
+    return (FIRST_CHANGE + 2 + starts) * PERIOD + EDGE / 2
 
 # ----------------------------------------------------------------------------
 # Carrier models
@@ -153,17 +165,20 @@ def control_columns(time, changes, codes, preset=None):
     return data
 
 
-def bench_wave(codes, rf=None, currents=None, points=100, seed=1, preset=None, tail_periods=1.0, knots=None):
-    """Columns of a bench that holds each code for 12 carrier periods.
+def bench_wave(codes, rf=None, currents=None, points=100, seed=1, preset=None, tail_periods=1.0, knots=None,
+               holds=None):
+    """Columns of a bench that holds each code for 8 or 12 carrier periods, as the benches do.
 
     currents maps a code to (i_vdd, i_vpa) in amperes. preset is a code
-    applied while reset is still asserted.
+    applied while reset is still asserted. holds replaces the hold of each
+    code in carrier periods.
     """
     rf = rf or sine()
     currents = currents or {}
-    captures = capture_times(len(codes))
+    holds = holds or holds_of(codes)
+    captures = capture_times(codes, holds)
     changes = captures - 2 * PERIOD - EDGE / 2
-    stop = captures[-1] + (HOLD_PERIODS + tail_periods) * PERIOD
+    stop = captures[-1] + (holds[-1] + tail_periods) * PERIOD
     time = time_grid(stop, points, seed, knots)
 
     data = control_columns(time, changes, codes, preset)
