@@ -122,11 +122,8 @@ resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 4 Electrical characteristics
 ----------------------------
 
-The table below gives the figures that the sign-off run of commit d917004
-printed (.ci/run on a fresh clone). The current commit has the same circuits
-and transmitter decks, and its own run printed the same transmitter and
-decoder figures. Its model benches hold one code fewer, so the INL and DNL
-are those of its own run (commit 871b223). The source column says what
+The table below gives the figures that the sign-off run of commit 6023177
+printed (.ci/run on a fresh clone). The source column says what
 each figure was simulated from: extracted (the clock generator's extracted
 netlist with every other block as its schematic), schematic, model (the
 real-number model with its tables from transistor runs at the same corner),
@@ -145,50 +142,50 @@ or layout (the routed decoder).
    * - Output power at full code, balun output (dBm)
      - at least 6
      - extracted
-     - 7.97
-     - 6.70
-     - 8.80
+     - 7.95
+     - 6.69
+     - 8.81
    * - Low-range output power below full range (dB)
      - 10.5 to 13.5
      - extracted
-     - 12.38
-     - 12.33
-     - 12.36
+     - 12.37
+     - 12.37
+     - 12.35
    * - Carrier leakage at code (0,0) (dBc)
      - at most -40
      - extracted
-     - -68.5
-     - -70.1
-     - -81.2
+     - -74.0
+     - -65.6
+     - -78.2
    * - Image rejection, static codes (dBc)
      - at least 30
      - extracted
-     - 45.3
-     - 47.0
-     - 45.4
+     - 45.6
+     - 50.6
+     - 44.9
    * - Image rejection, worst of 8 mismatch samples (dBc)
      - at least 26 (stretch 40)
      - extracted
-     - 40.8
+     - 41.9
      -
      -
    * - Quadrant-code carrier error (dB)
      - at most -20
      - extracted
-     - -36.3
-     - -32.2
-     - -40.3
+     - -36.0
+     - -32.4
+     - -40.8
    * - Total supply power at full code (mW)
      - at most 50 at typical
      - extracted
-     - 39.43
-     - 30.66
-     - 48.72
+     - 39.35
+     - 30.68
+     - 48.74
    * - Drain efficiency (%)
      - stretch: at least 30 at typical
      - extracted
-     - 24.1, missed
-     - 23.6
+     - 24.0, missed
+     - 23.7
      - 23.7
    * - Magnitude INL, codes 0 to 63 on the I axis (LSB)
      - at most 2
@@ -205,9 +202,9 @@ or layout (the routed decoder).
    * - Model against transistors, (63,63) carrier (dB)
      - at most 0.5
      - model
-     - 0.225
-     - 0.134
-     - 0.176
+     - 0.256
+     - 0.113
+     - 0.191
    * - Balun input impedance with the idle core (ohm)
      -
      - schematic
@@ -336,8 +333,9 @@ standard, and must be checked against the edition that applies. With 6 dB of
 margin, the filter must attenuate the 3rd harmonic by at least 25 dB and the
 5th by at least 16 dB. A fifth-order low-pass with a cutoff near 550 MHz
 does this (about 43 dB at 1.30 GHz and 67 dB at 2.17 GHz, a hand calculation
-with ideal parts), and its loss at 433.92 MHz must stay below 0.7 dB for the
-slow_cold output (6.70 dBm) to remain above +6 dBm after it.
+with ideal parts), and its loss at 433.92 MHz must stay below 0.6 dB for the
+slow_cold output (6.69 dBm in the sign-off run of commit 6023177) to remain
+above +6 dBm after it.
 
 7 Noise
 -------

@@ -119,8 +119,10 @@ that covers it.
      - ``set xtrtol=3`` with reltol 3e-3, tail fingers 1 to 3 as one
        three-finger device behind one range switch (504 transistors fewer),
        image rejection from the two positive axis codes, and at most four
-       runs at once. Holds stay at 12 carrier periods, because ``make
-       settle`` does not yet show every step settled by the 5th.
+       runs at once. Holds are 8 carrier periods after the steps that
+       ``make settle`` shows within 0.05 dB and 0.3 deg by the 5th period,
+       and 12 after the turn-on to full code, the range step and (0,63) to
+       (63,63). The first capture comes at 5.32 ns.
      - README budget table: CPU minutes and wall time of ``.ci/run`` from
        ``/usr/bin/time -v``, deck by deck.
    * - T2
@@ -143,8 +145,10 @@ that covers it.
        step recovers in about 6 ns (bias_ac) for 1.85 mW more. Lower
        resistance alone did nothing, and smaller path capacitors raised the
        ripple as 1/C.
-     - ``make settle`` (tx_settle at the three corners: turn-on and one
-       90-degree step, each held 24 periods, every window against the last).
+     - ``make settle`` (tx_settle_quadrants, tx_settle_modes and
+       tx_settle_axes at the three corners: every code step of the
+       transmitter benches, each held 16 periods, every window against the
+       last four periods).
    * - S1
      - Recomputed deck by deck, 12-period holds with reltol 3e-3 alone left
        the run near 340 CPU minutes.
@@ -165,11 +169,13 @@ that covers it.
        decoder registers on clk_code, and settling by the 4th period is
        ruled out by the balun's own ring-down.
      - serious
-     - Every transmitter deck sets its hold as a whole number of clk_code
-       periods (hold_codes), 12 carrier periods, or 8 where ``make settle``
-       shows every step settled by the 5th.
-     - ``tests/test_rf_benches.py`` refuses a code change inside a hold;
-       ``make settle``.
+     - Every transmitter deck sets the hold of each segment as a whole
+       number of clk_code periods (seg<k>_h), 8 carrier periods where
+       ``make settle`` shows the step settled by the 5th and 12 elsewhere.
+       hydrac.rf holds the same table.
+     - ``tests/test_rf_benches.py`` refuses a code change inside a hold and
+       a hold longer than the bench's, and compares each deck's codes and
+       holds with hydrac.rf; ``make settle``.
    * - S4
      - Faster bias settling needed about 1.3 mW more than the 40 mW supply
        budget allowed.

@@ -23,9 +23,10 @@ SMALL_DB   = 20.0
 FULL_SCALE = (63, 63, True)
 
 # Codes of each bench in order, with their holds in carrier periods. The
-# turn-on to full code, the range step and (63,63) after (0,63) keep 12
-# periods, because their 8-period windows read up to 0.08 dB from the
-# settled carrier (make settle). Every other step is within 0.05 dB and
+# turn-on to full code and the range step keep 12 periods, because their
+# 8-period windows read up to 0.08 dB from the settled carrier (make
+# settle). (63,63) after (0,63) keeps 12 as well, since it meets 0.05 dB at
+# 8 periods by only 0.006 dB. Every other step is within 0.05 dB and
 # 0.3 deg of it after 8 periods.
 BENCHES = {
     "tx_quadrants":     [((63, 63, True), 12), ((-63, 63, True), 8), ((-63, -63, True), 8), ((63, -63, True), 8)],

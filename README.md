@@ -64,26 +64,26 @@ The ports of hydrac_top are listed below. Codes are sign-magnitude, bit 6 is the
 
 ## 3 Results
 
-The figures below were printed by the whole `signoff run` of commit d917004 that `.ci/run` made on a fresh clone on this machine. The transmitter decks and circuits of the current commit are those of d917004, and its `.ci/run` (commit 871b223) printed the same transmitter and decoder figures to the last digit. Its model benches stop array_carrier before the low-range hold that d917004 still ran, and the shorter deck takes other time steps, so the model_inl rows below are those of the run of 871b223. The clock generator is simulated from its extracted layout (capacitance only), every other block is the schematic with estimated wire loads, and the decoder runs as RTL. Model figures come from the real-number model, whose tables each model bench builds from its own block runs at the same corner. The decoder's routing and slack come from its routed layout.
+The figures below were printed by the whole `signoff run` of commit 6023177 that `.ci/run` made on a fresh clone on this machine. The clock generator is simulated from its extracted layout (capacitance only), every other block is the schematic with estimated wire loads, and the decoder runs as RTL. Model figures come from the real-number model, whose tables each model bench builds from its own block runs at the same corner. The decoder's routing and slack come from its routed layout.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 7.97 | 6.70 | 8.80 |
-| supply_power | tx_quadrants.supply_mw | at most 50 mW at typical | 39.43 | 30.66 | 48.72 |
-| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -36.3 | -32.2 | -40.3 |
-| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 24.1, missed | 23.6 | 23.7 |
-| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.38 | 12.33 | 12.36 |
-| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -68.5 | -70.1 | -81.2 |
-| image_rejection | tx_axes.irr_db | at least 30 dBc | 45.3 | 47.0 | 45.4 |
-| (information) | tx_axes.gain_imbalance_db | | 0.051 | 0.074 | 0.057 |
-| (information) | tx_axes.phase_imbalance_deg | | 0.53 | -0.15 | 0.49 |
-| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 40.8 (8 samples from 40.8 to 48.4) | | |
-| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 40.8, met | | |
-| inl | model_inl.inl_lsb (model, run of 871b223) | at most 2 LSB | 0.782 | 0.623 | 1.094 |
-| (information) | model_inl.dnl_lsb (model, run of 871b223) | | 0.051 | 0.039 | 0.069 |
-| (information) | model_inl.top_gain_db (carrier per code at 63 over 32, run of 871b223) | | 0.21 | 0.17 | 0.30 |
-| model_agreement | model.agreement_db (model against the transistors at (63,63)) | at most 0.5 dB | 0.225 | 0.134 | 0.176 |
-| (information) | model.model_dbm and model.transistor_dbm | | 8.20, 7.97 | 6.85, 6.71 | 9.00, 8.82 |
+| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 7.95 | 6.69 | 8.81 |
+| supply_power | tx_quadrants.supply_mw | at most 50 mW at typical | 39.35 | 30.68 | 48.74 |
+| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -36.0 | -32.4 | -40.8 |
+| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 24.0, missed | 23.7 | 23.7 |
+| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.37 | 12.37 | 12.35 |
+| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -74.0 | -65.6 | -78.2 |
+| image_rejection | tx_axes.irr_db | at least 30 dBc | 45.6 | 50.6 | 44.9 |
+| (information) | tx_axes.gain_imbalance_db | | 0.065 | 0.051 | 0.032 |
+| (information) | tx_axes.phase_imbalance_deg | | 0.42 | -0.04 | 0.61 |
+| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 41.9 (8 samples from 41.9 to 50.4) | | |
+| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 41.9, met | | |
+| inl | model_inl.inl_lsb (model) | at most 2 LSB | 0.782 | 0.623 | 1.094 |
+| (information) | model_inl.dnl_lsb (model) | | 0.051 | 0.039 | 0.069 |
+| (information) | model_inl.top_gain_db (carrier per code at 63 over 32) | | 0.21 | 0.17 | 0.30 |
+| model_agreement | model.agreement_db (model against the transistors at (63,63)) | at most 0.5 dB | 0.256 | 0.113 | 0.191 |
+| (information) | model.model_dbm and model.transistor_dbm | | 8.21, 7.95 | 6.85, 6.74 | 9.02, 8.83 |
 | decoder_bench | decoder_tb.failures | 0 | 0 | | |
 | decoder_reset | decoder_tb.unknown_outputs | 0 | 0 | | |
 | decoder_routing | decoder_flow.violations (layout) | 0 | 0 | | |
@@ -116,7 +116,8 @@ The design runs below are make targets or single benches run with `signoff sim`.
 
 | Run | Corners | Figures | Commit |
 |---|---|---|---|
-| make settle (tx_settle: turn-on and a 90-degree step, each held 24 periods) | typical, slow_cold, fast_hot | Worst window of a 12-period hold against the 24-period reference: 0.022 dB and 0.055 deg, 0.015 dB and 0.033 deg, 0.009 dB and 0.018 deg. Worst window of an 8-period hold: 0.074 dB and 0.151 deg, 0.072 dB and 0.079 deg, 0.031 dB and 0.095 deg, so 8-period holds are not taken. | 1b79ee0 |
+| make settle (tx_settle_quadrants, tx_settle_modes and tx_settle_axes: every code step of the transmitter benches, each held 16 periods against periods 13 to 16) | typical, slow_cold, fast_hot | Every 12-period window within 0.040 dB and 0.20 deg. The 8-period windows of the steps that now take 8-period holds are within 0.033 dB and 0.18 deg, and those of the turn-on to full code and the range step read up to 0.076 and 0.074 dB, so these keep 12 periods (table below) | the decks and circuits of 6023177; the quadrant deck at typical, the mode deck at slow_cold and the axis deck at typical and slow_cold were run from an uncommitted copy with the same segments, fixture and circuits |
+| make settle on the former tx_settle deck (turn-on and one sign step, each held 24 periods, first capture at 9.93 ns) | typical, slow_cold, fast_hot | Worst window of a 12-period hold against the 24-period reference: 0.022 dB and 0.055 deg, 0.015 dB and 0.033 deg, 0.009 dB and 0.018 deg. Worst window of an 8-period hold: 0.074 dB and 0.151 deg, 0.072 dB and 0.079 deg, 0.031 dB and 0.095 deg, all from the turn-on | 1b79ee0 |
 | make settle with the former bias | typical | Worst 12-period window 0.123 dB and 0.242 deg, 8-period window 0.184 dB | d265ef8 |
 | make superposition (tx_superposition) | typical, slow_cold, fast_hot | superposition_db 0.225, 0.134 and 0.176 dB (budget 0.2 dB); irr_db 45.3, 47.0 and 45.4 dBc | 1b79ee0 |
 | make bias (bias_ac) | typical, slow_cold, fast_hot | path isolation at 868 MHz 46.4, 50.0 and 42.8 dB; common-mode time constant 6.2, 6.5 and 5.7 ns; bias current 1.67, 1.62 and 1.70 mA | 1b79ee0 |
@@ -131,7 +132,19 @@ The design runs below are make targets or single benches run with `signoff sim`.
 | make decoder-flow (stock flow, two corners) | ss_n40C_1v60, ff_100C_1v95 | as the sign-off run; 317 CPU s | d917004 |
 | solver setting (tx_quadrants with reltol 2e-3, and with reltol 3e-3 and xtrtol 3) | typical | segment phasors normalised to the first within 0.030 dB and 0.10 deg, pout_dbm 8.640 and 8.584, quad_error_db -38.04 and -37.17 dB, 939 and 515 CPU s | d265ef8 |
 
-The tail of the turn-on at typical (make settle, commit 1b79ee0) is listed below against the carrier of periods 21 to 24.
+The holds of the transmitter benches follow the settling of each code step. The table below gives the window of an 8-period hold against periods 13 to 16 of make settle, at typical, slow_cold and fast_hot, and the hold that each step takes. Where two decks hold the same step, the worse reading is given.
+
+| Step | Benches | 8-period window, dB | 8-period window, deg | Hold |
+|---|---|---|---|---|
+| turn-on to (63,63) | tx_quadrants, tx_modes | 0.076, 0.069, 0.056 | 0.006, 0.089, -0.038 | 12 |
+| sign of I, of Q and of I back | tx_quadrants | -0.018 to -0.010, -0.011 to 0.017, -0.012 to 0.007 | 0.041 to 0.075, 0.048 to 0.123, 0.006 to 0.157 | 8 |
+| range step to low range | tx_modes | -0.035, -0.074, -0.042 | 0.118, -0.152, -0.118 | 12 |
+| turn-off to (0,0) | tx_modes | 0.056, 0.027 and 0.013 % of full scale | | 8 |
+| turn-on to (63,0) | tx_axes, tx_superposition | 0.009, 0.031, 0.033 | 0.034, 0.014, -0.092 | 8 |
+| (63,0) to (0,63) | tx_axes, tx_superposition | -0.008, 0.006, -0.030 | 0.041, 0.111, 0.176 | 8 |
+| (0,63) to (63,63) | tx_superposition | 0.044, 0.027, 0.030 | 0.062, 0.037, -0.015 | 12 |
+
+The step from (0,63) to (63,63) meets the 0.05 dB at 8 periods, but only by 0.006 dB at typical, so the model bench keeps 12 periods there. hydrac.rf holds the same table, refuses a waveform whose holds differ from it, and a test compares it with each deck. The tail of the turn-on at typical with the former bias and first capture (make settle, commit 1b79ee0) is listed below against the carrier of periods 21 to 24.
 
 | Period | 4 | 5 | 6 | 8 | 10 | 12 | 16 | 20 |
 |---|---|---|---|---|---|---|---|---|
@@ -159,36 +172,36 @@ The budgets of the architecture are compared below with what was measured.
 
 | Quantity | Budget | Measured | Run |
 |---|---|---|---|
-| Output power at slow_cold | at least 6.8 dBm | 6.70 dBm, missed (listed in signoff/pending) | tx_quadrants, CI run |
-| Supply power at typical | at most 42 mW | 39.43 mW | tx_quadrants, CI run |
+| Output power at slow_cold | at least 6.8 dBm | 6.69 dBm, missed (listed in signoff/pending) | tx_quadrants, CI run |
+| Supply power at typical | at most 42 mW | 39.35 mW | tx_quadrants, CI run |
 | Drain swing | at most 0.85 V a side | cell 217.4 uA at fast_hot, about 0.89 V a side, missed; the cascode keeps 0.099 V at a 0.85 V trough | make cascode |
 | Cascode source at slow_cold | at least 0.35 V | 0.383 V | cascode_source row |
-| Settling from a code edge | every 12-period window within 0.05 dB and 0.3 deg; aim at 8-period holds | 0.022 dB and 0.055 deg at worst; 8-period windows up to 0.074 dB, so 12-period holds stay; the low-range segment of tx_modes turns by 0.294 deg at slow_cold within its window, at the edge of the 0.3 deg rule | make settle; CI run |
-| vbias ripple and isolation | at most 2 mV, 30 dB at 868 MHz | 42.8 to 50.0 dB; ripple 14 mV peak to peak on each path node and 2.3 mV on the main node at typical, missed | make bias; a tx_settle run at typical with the vbias nodes saved, made outside the committed deck |
-| Superposition | within 0.2 dB | 0.225, 0.134 and 0.176 dB (model.agreement_db, which equals it here), missed at typical | CI run |
+| Settling from a code edge | every 12-period window within 0.05 dB and 0.3 deg; aim at 8-period holds | every 12-period window within 0.040 dB and 0.20 deg; 8-period holds after the sign steps, the axis codes and the turn-off, whose 8-period windows are within 0.033 dB and 0.18 deg; the turn-on to full code and the range step read up to 0.076 dB in an 8-period window, missed for those (listed in signoff/pending); the low-range segment of tx_modes turns by 0.076, 0.099 and 0.114 deg within its window against the 0.3 deg rule | make settle; CI run |
+| vbias ripple and isolation | at most 2 mV, 30 dB at 868 MHz | 42.8 to 50.0 dB; ripple 14 mV peak to peak on each path node and 2.3 mV on the main node at typical, missed | make bias; a run of the former tx_settle deck at typical with the vbias nodes saved, made outside the committed deck |
+| Superposition | within 0.2 dB | 0.256, 0.113 and 0.191 dB (model.agreement_db, which equals it here), missed at typical | CI run |
 | Balun loss | at most 1.0 dB | 0.67 dB, Zin 200.5 - j5.2 ohm | make balun |
 | TSPC counter toggle rate | at least 2.26 GHz at slow_cold | divides up to 2.31 GHz, extracted | clkgen_divider_margin row; a frequency sweep of the extracted clock generator on the files of commit 1c94167 |
 | Supply resonance peak | at most 6.3 ohm | 5.63 ohm at worst | supply_impedance row |
-| One transmitter deck | at most 8 CPU s a simulated ns | 5.7 to 7.0 s, bounded by wall time, set-up included | CI run, deck table below |
+| One transmitter deck | at most 8 CPU s a simulated ns | 5.6 s (tx_modes at slow_cold) and 6.2 s (tx_axes at typical), set-up included; in the CI run the wall time bounds it at 6.2 to 9.5 s, the most for the short tx_axes decks, whose set-up is a larger share | signoff sim alone on the machine, /usr/bin/time -v; CI run, deck table below |
 | Transistors in a transmitter deck | | 3,321 (clock generator 247, arrays 2 x 1,499, bias 52) | counted from the netlists |
-| Whole CI | at most 45 min on 8 cores, and 200 CPU min after the third step | 66.3 min and 223.9 CPU min (13,272 s user and 164 s system), missed (listed in signoff/pending); 69.7 min and 227.0 CPU min for d917004 with other runs beside it | `/usr/bin/time -v bash .ci/run` on fresh clones of 871b223 and d917004 |
+| Whole CI | at most 45 min on 8 cores, and 200 CPU min after the third step | 184.1 CPU min (10,864 s user and 181 s system), met; 55.4 min on 8 cores, missed | `/usr/bin/time -v bash .ci/run` on a fresh clone of 6023177 |
 
-The run cost of the sign-off run of d917004 is given deck by deck below. No /usr/bin/time ran around a single deck in CI, so the table gives each run's wall time, from its deck's start to the end of its last file, set-up included. Each run is single-threaded and four ran at once on the eight cores, so a run's wall time bounds its CPU time from above. For part of the run, model-records (three model_inl runs one after another), a balun_zin run, three clkgen_tb runs and, during the faults, three tx_quadrants runs shared the machine, so the figures are somewhat high. A tx_quadrants run at typical alone on the machine took 798 s of user time (/usr/bin/time -v) against 783 s of wall time in the table. Holds are 12 carrier periods, and reset lasts 5 ns.
+The run cost of the sign-off run of 6023177 is given deck by deck below. No /usr/bin/time ran around a single deck in CI, so the table gives each run's wall time, from its deck's start to the end of its last file, set-up included. Each run is single-threaded and four ran at once on the eight cores with nothing else on the machine, so a run's wall time bounds its CPU time from above. The first capture comes at 5.32 ns, 0.3 ns of reset before it, and each segment holds its code for the periods given in section 4.
 
 | Deck | Simulated ns | Runs (wall s) | Minutes |
 |---|---|---|---|
-| tx_quadrants | 121.5 | 3 (783, 747 and 843 s) | 39.5 |
-| tx_modes | 93.9 | 3 (594, 532 and 604 s) | 28.8 |
-| tx_axes | 66.2 | 3 corners and 8 samples (378 to 466 s) | 77.4 |
-| model (array_codes, array_carrier with its low-range hold, tx_superposition 94.2 ns, the model) | | 3 (837, 789 and 869 s) | 41.6 |
-| model_inl (array_codes, array_carrier, the model) | | 3 (260 s each) | 13.0 |
-| thermometer fault on inl (model_inl again) | | 3 (514, 255 and 500 s, two of them beside other runs) | 21.2 |
-| array_codes and the thermometer fault on array_inl | | 6 (59 to 137 s) | 8.9 |
-| decoder_flow (stock flow, slow and fast corners, 2 threads; 317 CPU s in make decoder-flow) | | 1 (220 s) | 3.7 |
-| decoder_tb and the decoder fault | | 2 (11 and 12 s) | 0.4 |
+| tx_quadrants | 89.3 | 3 (606, 557 and 675 s) | 30.6 |
+| tx_modes | 80.1 | 3 (528, 609 and 668 s) | 30.1 |
+| tx_axes | 43.2 | 3 corners and 8 samples (292 to 409 s) | 60.5 |
+| model (array_codes, array_carrier, tx_superposition 70.9 ns, the model) | | 3 (741, 677 and 716 s) | 35.6 |
+| model_inl (array_codes, array_carrier, the model) | | 3 (221, 234 and 247 s) | 11.7 |
+| thermometer fault on inl (model_inl again) | | 3 (151, 327 and 345 s) | 13.7 |
+| array_codes and the thermometer fault on array_inl | | 6 (53 to 105 s) | 7.7 |
+| decoder_flow (stock flow, slow and fast corners, 2 threads; 317 CPU s in make decoder-flow) | | 1 (289 s) | 4.8 |
+| decoder_tb and the decoder fault | | 2 (12 and 8 s) | 0.3 |
 | the rest: cascode_op, supply_ac, the clock generator's configuration, the layout build and pytest | | | about 5 |
 
-The low-range hold of array_carrier (58 CPU s a run) is left out of commit 871b223, whose whole run took 223.9 CPU minutes with nothing else on the machine. On a two-core machine that run would take about 112 minutes (223.9 CPU minutes over two cores). That is an estimate, not a run.
+With 12-period holds throughout and the first capture at 9.93 ns, the same run took 223.9 CPU minutes (commit 871b223). On a two-core machine the run of 6023177 would take about 92 minutes (184.1 CPU minutes over two cores). That is an estimate, not a run.
 
 ## 6 Use
 

@@ -24,7 +24,7 @@ Fix: the Makefile passes `-j` to `signoff run` as the smaller of the core count 
 
 With reset shortened to 5 ns, a code edge 0.625 or 0.875 of a clk_code period ahead of the first capture fell while reset was still asserted. The measurement counts only code changes after reset, so tx_modes had no (63,63) segment and refused every figure.
 
-Fix: `make offsets` captures at the second clk_code edge after reset (t_capture = 19.15 ns), which leaves every lead after reset.
+Fix: `make offsets` captures at the second clk_code edge after reset (t_capture = 19.15 ns, and 14.54 ns since the first capture moved to 5.32 ns in commit 6023177), which leaves every lead after reset.
 
 ## 5. trtol option ignored in every transmitter deck
 
@@ -99,3 +99,11 @@ Fix: the decks stop 1 ns after the nominal end of the last window again, which c
 After the step from full to low range, the low-range carrier still turns by 0.294 deg at slow_cold and -0.284 deg at typical between the halves of its window (CI run of commit d917004), against the 0.3 deg at which the measurement refuses a segment. The skewed pulse-line driver of item 11, with the first capture moved two carrier periods earlier, took it to 0.332 deg at slow_cold (sign-off run of commit ed22491). tx_modes refused the segment there, so that run could not pass, and it was stopped. The range step moves the vbias nodes, and their slow part is the one that signoff/pending lists under settle_8_periods and vbias_ripple.
 
 Not mended: both changes were put back, so the transmitter decks and circuits are those of commit d917004, whose run passed. A longer low-range hold, or a bias that settles faster after a range step, is needed before any change that moves the carrier's settling.
+
+Later: the first capture came back alone at 5.32 ns, with the balanced driver, when the holds were set step by step from make settle (commit 6023177). The low-range segment then turns by 0.076, 0.099 and 0.114 deg at typical, slow_cold and fast_hot (CI run of commit 6023177), against 0.294 deg at slow_cold with the later capture. The earlier capture alone therefore does not bring the segment near the rule. The skewed driver was not run without it, and stays out until the range step settles faster.
+
+## 17. Whole CI at 224 CPU minutes against 200
+
+With the model benches and the decoder flow added, `.ci/run` took 223.9 CPU minutes (fresh clone of commit 871b223, /usr/bin/time -v). Every transmitter deck held every code for 12 carrier periods, because the former make settle ran only the turn-on and a sign step, and the turn-on needs 12. The transmitter decks ran 1,656 simulated ns over their 20 runs, and reset lasted 5 ns, with the first capture at 9.93 ns.
+
+Fix: make settle now holds every code step of the benches for 16 periods at the three corners. The sign steps, the axis codes and the turn-off settle within 0.033 dB and 0.18 deg in an 8-period window, so they take 8-period holds. The turn-on to full code, the range step and (0,63) to (63,63) keep 12. Reset is 0.3 ns and the counter starts so that the first capture comes at 5.32 ns. The transmitter decks now run 1,196 ns, and the whole run took 184.1 CPU minutes (CI run of commit 6023177).
