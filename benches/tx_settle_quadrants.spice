@@ -21,7 +21,7 @@
 
 * The run stops 1 ns after the last window, because the capture edges of
 * the slow corner come later.
-.param t_stop = {t_capture + 4*4*t_code + 1n}
+.param t_stop = {t_capture + (seg1_h+seg2_h+seg3_h+seg4_h)*t_code + 1n}
 
 .include tx_run.spice
 .end

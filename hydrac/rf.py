@@ -43,6 +43,7 @@ def bench_codes(bench):
 def bench_holds(bench):
     return dict(BENCHES[bench])
 
+
 COMMON_COLUMNS = ["time", "rf", "vdd_src", "clk_code", "rst_n"] + CODE_COLUMNS
 SUPPLY_COLUMNS = ["i_vdd", "vpa_src", "i_vpa"]
 

@@ -2,7 +2,7 @@
 # segments.py  Code segments of a transmitter bench waveform
 # ============================================================================
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -112,7 +112,7 @@ def find_segments(wave, hold=HOLD_PERIODS, holds=None):
                                f"{nanoseconds(captures[index + 1])}, past the end of its {periods}-period hold "
                                f"at {nanoseconds(stop)}")
 
-        segments.append(Segment(capture, segment.code_i, segment.code_q, segment.full, periods))
+        segments.append(replace(segment, hold=periods))
     return segments
 
 
