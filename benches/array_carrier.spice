@@ -75,15 +75,15 @@ vstep   step    0       pwl(0 0 {t_hold} 0 {t_hold+t_edge} 1)
 * ----------------------------------------------------------------------------
 * Bias, arrays, drain lines and decoupling
 * ----------------------------------------------------------------------------
-xbias iref vbias_i vbias_q vdd 0 hydrac_bias
+xbias iref vbias_i vbias_q vcasc vdd 0 hydrac_bias
 
-xarr_i drain_p drain_n lo_ip lo_in range vbias_i
+xarr_i drain_p drain_n lo_ip lo_in range vbias_i vcasc
 + low  low  low  low  low  low  low  low  low  low  low  low  low  low  low  low
 + low  low  low  low  low  low  low  low  low  low  low  low  low  low  low  low
 + high high high high high high high high high high high high high high high high
 + high high high high high high high high high high high high high high high
 + vdd 0 hydrac_array
-xarr_q drain_p drain_n lo_qp lo_qn range vbias_q
+xarr_q drain_p drain_n lo_qp lo_qn range vbias_q vcasc
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

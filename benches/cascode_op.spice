@@ -11,8 +11,8 @@ vpap  pap  0    {vdd_pa+swing}
 iiref vdd  iref 50u
 riref vdd  iref 1meg
 
-xbias iref vbias_i vbias_q vdd 0 hydrac_bias
-xdut  pat pap vdd 0 vdd vdd vbias_i vdd 0 hydrac_cell
+xbias iref vbias_i vbias_q vcasc vdd 0 hydrac_bias
+xdut  pat pap vdd 0 vdd vdd vbias_i vcasc vdd 0 hydrac_cell
 
 .control
 op

@@ -28,6 +28,12 @@ vvdd    vdd_src 0       {vdd}
 rvdd    vdd_src vdd_pk  0.1
 lvdd    vdd_pk  vdd     1n
 
+* Core ground through two bond wires, which carry the drains' return current
+rvss1   vss     vss_w1  0.1
+lvss1   vss_w1  0       1n
+rvss2   vss     vss_w2  0.1
+lvss2   vss_w2  0       1n
+
 * Board supply of the balun centre tap, decoupled at the tap
 vvpa    vpa_src 0       {vdd_pa}
 rvpa    vpa_src ct      0.05
@@ -49,7 +55,7 @@ rrst    rst_src rst_n   50
 xtop clk4x rst_n
 + code_i6 code_i5 code_i4 code_i3 code_i2 code_i1 code_i0
 + code_q6 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
-+ range_full clk_code iref out_p out_n vdd 0 hydrac_top
++ range_full clk_code iref out_p out_n vdd vss hydrac_top
 
 xbalun out_p out_n ct rf balun
 rload  rf 0 50

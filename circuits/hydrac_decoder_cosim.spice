@@ -2,8 +2,9 @@
 * hydrac_decoder_cosim.spice  Decoder RTL run in Icarus through d_cosim
 * ============================================================================
 
-* The bridges refer every level to ground, not to vss, so vss must be
-* ground. The vdd and vss ports only carry the supply through.
+* The bridges refer every level to node 0, the board ground, which the
+* core's vss meets through its bond wires. The vdd and vss ports only carry
+* the supply through.
 .subckt hydrac_decoder_cosim clk_code rst_n
 + code_i6 code_i5 code_i4 code_i3 code_i2 code_i1 code_i0
 + code_q6 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
