@@ -13,10 +13,24 @@ SIM     := $(SIGNOFF) sim $(CONFIG)
 # a transmitter deck then costs about 60 % more CPU time.
 JOBS    ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]); print(max(1, min(4, os.cpu_count(), kb // (3000 * 1024))))")
 
-.PHONY: all deps tx test pytest signoff design balun supply cascode offsets iref settle superposition bias \
-        model-records clean
+.PHONY: all help deps tx test pytest signoff design balun supply cascode offsets iref settle superposition bias \
+        solver model-records clean
 
 all: build/rtl/hydrac_decoder.vvp layout
+
+help:
+	@echo "make tx             the transmitter at typical: figures and build/tx_quadrants_spectrum.png"
+	@echo "                    (one ngspice run of about ten minutes that prints only when it ends)"
+	@echo "make test           the measurement's tests, then signoff run on every configuration"
+	@echo "make all            the clock generator's GDS and the decoder, which every bench needs"
+	@echo "make design         the design runs: balun supply cascode offsets iref settle superposition bias"
+	@echo "make crossed        the block benches at the crossed corners"
+	@echo "make solver         tx_quadrants and tx_axes at typical against a converged solver"
+	@echo "make model-records  the model over every code at every corner, and its transfer plot"
+	@echo "make datasheet      noise, harmonics and the datasheet's plots"
+	@echo "make decoder-tb     the decoder's testbench in Icarus"
+	@echo "make decoder-flow   the decoder through the stock OpenROAD flow"
+	@echo "make clean          remove build/"
 
 include rtl/rtl.mk
 include layout/layout.mk
@@ -28,6 +42,7 @@ include benches/datasheet.mk
 # Main job: the transmitter at typical, figures and spectrum
 # ----------------------------------------------------------------------------
 tx: deps all
+	@echo "tx_quadrants at typical: one transmitter run, about ten minutes with no output until it ends"
 	$(SIM) tx_quadrants --corner typical
 	$(PYTHON) -m hydrac.plot build/signoff/hydrac.sim.tx_quadrants/spec/tx_quadrants/typical/wave.txt \
 	    build/tx_quadrants_spectrum.png --bench tx_quadrants
@@ -90,6 +105,20 @@ settle: all
 superposition: all
 	$(SIM) tx_superposition --corner typical,slow_cold,fast_hot -j $(JOBS)
 
+# The sign-off solver settings against a converged reference (bypass off,
+# reltol 1e-3, xtrtol 1): each deck is run both ways at typical, and
+# hydrac.solver compares the segment phasors normalised to the first.
+SOLVER_OUT := build/signoff/solver
+
+solver: all
+	$(SIGNOFF) sim signoff/design/solver.toml tx_quadrants tx_axes --corner typical -j 2 --out $(SOLVER_OUT)/reference
+	$(SIM) tx_quadrants tx_axes --corner typical --samples 0 -j 2 --out $(SOLVER_OUT)/signoff
+	@for bench in tx_quadrants tx_axes; do \
+	    echo "== $$bench against the reference"; \
+	    $(PYTHON) -m hydrac.solver $$bench $(SOLVER_OUT)/reference/spec/$$bench/typical/wave.txt \
+	        $(SOLVER_OUT)/signoff/spec/$$bench/typical/wave.txt || exit 1; \
+	done
+
 # Path isolation and settling of the bias filters
 bias:
 	$(SIM) bias_ac --corner typical,slow_cold,fast_hot
@@ -102,7 +131,7 @@ MODEL_RUNS := build/signoff/model_records/spec/model
 
 model-records: all
 	$(SIM) model --corner typical,slow_cold,fast_hot -j $(JOBS) --out build/signoff/model_records
-	$(PYTHON) -m hydrac.model records $(MODEL_RUNS)/typical $(MODEL_RUNS)/slow_cold $(MODEL_RUNS)/fast_hot \
+	$(PYTHON) -m hydrac.records $(MODEL_RUNS)/typical $(MODEL_RUNS)/slow_cold $(MODEL_RUNS)/fast_hot \
 	    --plot doc/hydrac_model_transfer.png
 
 clean:

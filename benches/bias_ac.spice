@@ -11,7 +11,7 @@ vvdd  vdd  0    {vdd}
 iiref vdd  iref 50u
 riref vdd  iref 1meg
 
-xbias iref vbias_i vbias_q vcasc vdd 0 hydrac_bias
+xbias iref vbias_i vbias_q vdd 0 hydrac_bias
 
 itest_i 0 vbias_i dc 0 ac 1
 itest_q 0 vbias_q dc 0 ac 0

@@ -1,4 +1,4 @@
-HYDRAC clock generator quadrature error over three sign states
+HYDRAC clock generator quadrature error over four sign states
 * ============================================================================
 * clkgen_quad.spice  Worst LO pulse quadrature error, short run
 * ============================================================================
@@ -17,7 +17,8 @@ HYDRAC clock generator quadrature error over three sign states
 .param ts_a  = {t0+tlo}
 .param ts_b  = {t0+3*tlo}
 .param ts_c  = {t0+5*tlo}
-.param tstop = {t0+6*tlo}
+.param ts_d  = {t0+7*tlo}
+.param tstop = {t0+8*tlo}
 .param vmid  = {vdd/2}
 
 .func period(x) {x-tlo*floor(x/tlo)}
@@ -66,9 +67,10 @@ Vbench   vdd_tb   0  {vdd}
 Vclk  clk_src  0      pulse(0 {vdd} {t0-25p} 50p 50p {tclk/2-50p} {tclk})
 Rclk  clk_src  clk4x  50
 
-* signs (0,0), (1,0), (0,1)
+* signs (0,0), (1,0), (0,1), (1,1)
 Vsi  sign_i_in  0  pwl(0 0 {ts_a+1.25*tlo} 0 {ts_a+1.25*tlo+50p} {vdd}
-+                      {ts_b+1.25*tlo} {vdd} {ts_b+1.25*tlo+50p} 0)
++                      {ts_b+1.25*tlo} {vdd} {ts_b+1.25*tlo+50p} 0
++                      {ts_c+1.25*tlo} 0 {ts_c+1.25*tlo+50p} {vdd})
 Vsq  sign_q_in  0  pwl(0 0 {ts_b+1.25*tlo} 0 {ts_b+1.25*tlo+50p} {vdd})
 XSI  sign_i_in  sign_i  vdd_tb  0  sign_buffer
 XSQ  sign_q_in  sign_q  vdd_tb  0  sign_buffer
@@ -128,6 +130,15 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 .meas tran r_qn_c when v(far_qn)=vmid rise=1 td=ts_c
 .meas tran f_qn_c when v(far_qn)=vmid fall=1 td=ts_c
 
+.meas tran r_ip_d when v(far_ip)=vmid rise=1 td=ts_d
+.meas tran f_ip_d when v(far_ip)=vmid fall=1 td=ts_d
+.meas tran r_in_d when v(far_in)=vmid rise=1 td=ts_d
+.meas tran f_in_d when v(far_in)=vmid fall=1 td=ts_d
+.meas tran r_qp_d when v(far_qp)=vmid rise=1 td=ts_d
+.meas tran f_qp_d when v(far_qp)=vmid fall=1 td=ts_d
+.meas tran r_qn_d when v(far_qn)=vmid rise=1 td=ts_d
+.meas tran f_qn_d when v(far_qn)=vmid fall=1 td=ts_d
+
 .meas tran c_ip_a param='r_ip_a+0.5*period(f_ip_a-r_ip_a)'
 .meas tran c_in_a param='r_in_a+0.5*period(f_in_a-r_in_a)'
 .meas tran c_qp_a param='r_qp_a+0.5*period(f_qp_a-r_qp_a)'
@@ -140,6 +151,10 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 .meas tran c_in_c param='r_in_c+0.5*period(f_in_c-r_in_c)'
 .meas tran c_qp_c param='r_qp_c+0.5*period(f_qp_c-r_qp_c)'
 .meas tran c_qn_c param='r_qn_c+0.5*period(f_qn_c-r_qn_c)'
+.meas tran c_ip_d param='r_ip_d+0.5*period(f_ip_d-r_ip_d)'
+.meas tran c_in_d param='r_in_d+0.5*period(f_in_d-r_in_d)'
+.meas tran c_qp_d param='r_qp_d+0.5*period(f_qp_d-r_qp_d)'
+.meas tran c_qn_d param='r_qn_d+0.5*period(f_qn_d-r_qn_d)'
 
 * ----------------------------------------------------------------------------
 * Errors against the ideal grid, lo_ip of signs (0,0) as zero phase
@@ -163,15 +178,23 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 .meas tran e_qp_c param='wrap(angle(360*(c_qp_c-c_ip_a)/tlo)-90)'
 .meas tran e_qn_c param='wrap(angle(360*(c_qn_c-c_ip_a)/tlo)-270)'
 
+* signs (1,1), both pairs exchange windows
+.meas tran e_ip_d param='wrap(angle(360*(c_ip_d-c_ip_a)/tlo)-180)'
+.meas tran e_in_d param='wrap(angle(360*(c_in_d-c_ip_a)/tlo))'
+.meas tran e_qp_d param='wrap(angle(360*(c_qp_d-c_ip_a)/tlo)-90)'
+.meas tran e_qn_d param='wrap(angle(360*(c_qn_d-c_ip_a)/tlo)-270)'
+
 * Each state's error is its worst pulse against the mean of its four, so a
 * common delay drops out.
 .meas tran m_a param='(e_ip_a+e_in_a+e_qp_a+e_qn_a)/4'
 .meas tran m_b param='(e_ip_b+e_in_b+e_qp_b+e_qn_b)/4'
 .meas tran m_c param='(e_ip_c+e_in_c+e_qp_c+e_qn_c)/4'
+.meas tran m_d param='(e_ip_d+e_in_d+e_qp_d+e_qn_d)/4'
 .meas tran quad_error_00_deg param='max(max(abs(e_ip_a-m_a),abs(e_in_a-m_a)),max(abs(e_qp_a-m_a),abs(e_qn_a-m_a)))'
 .meas tran quad_error_10_deg param='max(max(abs(e_ip_b-m_b),abs(e_in_b-m_b)),max(abs(e_qp_b-m_b),abs(e_qn_b-m_b)))'
 .meas tran quad_error_01_deg param='max(max(abs(e_ip_c-m_c),abs(e_in_c-m_c)),max(abs(e_qp_c-m_c),abs(e_qn_c-m_c)))'
-.meas tran quad_error_deg param='max(max(quad_error_00_deg,quad_error_10_deg),quad_error_01_deg)'
+.meas tran quad_error_11_deg param='max(max(abs(e_ip_d-m_d),abs(e_in_d-m_d)),max(abs(e_qp_d-m_d),abs(e_qn_d-m_d)))'
+.meas tran quad_error_deg param='max(max(quad_error_00_deg,quad_error_10_deg),max(quad_error_01_deg,quad_error_11_deg))'
 
 * ----------------------------------------------------------------------------
 * Division

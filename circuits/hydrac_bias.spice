@@ -3,7 +3,7 @@
 * ============================================================================
 * Mirror units are instanced one by one so that each draws its own mismatch.
 
-.subckt hydrac_bias iref vbias_i vbias_q vcasc vdd vss
+.subckt hydrac_bias iref vbias_i vbias_q vdd vss
 
 * ----------------------------------------------------------------------------
 * iref input and times-four mirror up to 200 uA
@@ -100,14 +100,5 @@ XRI vbias vbias_i sky130_fd_pr__res_generic_po w=2 l=4.2
 XCI vbias_i vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
 XRQ vbias vbias_q sky130_fd_pr__res_generic_po w=2 l=4.2
 XCQ vbias_q vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
-
-* ----------------------------------------------------------------------------
-* Cascode gate replica
-* ----------------------------------------------------------------------------
-* First cut: one 100 uA mirror copy into a narrow diode of the cascode's
-* length, so that the cell cascode sources sit near 0.4 V.
-XMPR vcasc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1.0 ad=43.5 as=43.5 pd=300.6 ps=300.6
-XMRD vcasc vcasc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.6 ad=0.6 as=0.6 pd=4.6 ps=4.6
-XCC  vcasc vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
 
 .ends hydrac_bias

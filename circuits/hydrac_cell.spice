@@ -4,7 +4,7 @@
 * Junction areas follow 0.29 um of contacted diffusion for thin oxide and
 * 0.60 um for g5v0d10v5, per finger.
 
-.subckt hydrac_cell outp outn lo_p lo_n en range vbias vcasc vdd vss
+.subckt hydrac_cell outp outn lo_p lo_n en range vbias vdd vss
 
 * ----------------------------------------------------------------------------
 * Data gating, lo AND en
@@ -35,8 +35,8 @@ XMSN csn gn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.5
 * to hold its source above 0.35 V at 200 uA; four fingers halve the drain area.
 * At l = 0.5 um the threshold fell to 0.84 V fast, hot and at 1.62 V, which
 * left no margin at the 0.85 V trough. 0.6 um keeps 33 mV there.
-XMCP outp vcasc csp vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
-XMCN outn vcasc csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
+XMCP outp vdd csp vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
+XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
 
 * ----------------------------------------------------------------------------
 * Tail, four fingers of 50 uA

@@ -5,7 +5,9 @@ The architecture was reviewed before any design work by reviewers who had no
 part in it, working concrete cases through it. A second reading of the plan
 added C1 and C2. After the first transistor cut, a review of its runs added
 T1 to T3, a review of the plan for the corners and layout added S1 to S5, and
-the crossed corners added X1 and X2. The table below gives each failing case
+the crossed corners added X1 and X2. A review of the built design added D1
+to D8, a review of the fourth step's plan P1 to P5, and the same review's
+runs and its trial as a new user N1 to N4. The table below gives each failing case
 that held, its severity, the fix (or the reason for none) and the test or run
 that covers it.
 
@@ -208,4 +210,162 @@ that covers it.
      - serious
      - 10 pF plain and 90 pF behind the damping resistor, the same MIM area.
      - Row ``supply_impedance`` at every corner, -40 C and 85 C.
-
+   * - D1
+     - tx_axes holds (63,0) and (0,63), so the sign-1 NAND gates of both
+       multiplexers and the b-side stacks of the second-level gates never
+       switch in its eight mismatch samples, and the worst-of-eight image
+       rejection covers one quadrant.
+     - serious
+     - clkgen_quad steps through all four sign states, (1,1) included, and
+       a second row runs it over eight fixed-seed samples. The draws were
+       printed per device for the nominal run and two seeds: every device of
+       the extracted netlist, the 32 of the sign-1 NAND gates among them,
+       has its own draw.
+     - Row ``clkgen_quadrature_mismatch`` (signoff/clkgen.toml, at most
+       2 deg, worst of eight samples at typical).
+   * - D2
+     - model.agreement_db could not fail on a wrong table, because the path
+       gains, phases and T(63) came from the run whose (63,63) was the
+       reference, and the range ratio was the design's 0.25.
+     - serious
+     - The model of architecture section 7.2: complex per-path tables T_I
+       and T_Q, each from its own array's static shape and its carrier at
+       codes 16, 32, 48 and 63 (array_carrier, array_carrier_q), a drain
+       compression C fitted on (63,44) and (63,56) of the model bench's
+       own transmitter run (tx_model) that refuses amplitudes more than
+       10 % past its data, and R from a low-range hold of the Q array,
+       solved through C. No table entry comes from (63,63).
+     - Row ``model_agreement`` at every corner; own row
+       ``model_agreement_low``; ``tests/test_model.py``.
+   * - D3
+     - The INL was a closed form of one measured carrier ratio, and the
+       phase at each code was dropped.
+     - serious
+     - The correction between the measured codes is a shape-preserving
+       cubic of the complex carrier over the static shape, so the INL comes
+       from the measured table with its phase.
+     - Row ``inl`` (model_inl) and its planted fault
+       ``thermometer_rows``.
+   * - D4
+     - The cascode margin was judged at a fixed 0.85 V trough that the
+       circuit does not make, 0.1 V shallower than fast_hot's real one, and
+       the cascode gates at vdd left the cell current at 190 to 217 uA.
+     - serious
+     - The margin is taken from the transmitter's own transient: the
+       lowest Vds - Vdsat of the far I cell's cascode while it conducts at
+       least half its peak current in the (63,63) window of tx_quadrants.
+       cascode_op takes the deepest trough that those runs made (1.0 V).
+       A replica bias for the cascode gates was built and not kept
+       (doc/failures.md item 19), so the gates are still on vdd and the
+       check fails at fast_hot.
+     - Rows ``cascode_margin`` (tx_quadrants, every corner, at least
+       0.05 V), ``cascode_margin_low_vdd``, ``cell_current`` and
+       ``cell_current_low_vdd``, all listed in signoff/pending;
+       ``make crossed`` (crossed_tx_margin at ff, 85 C, 1.62 V);
+       ``tests/test_cascode.py``.
+   * - D5
+     - The fixture returned the RF current through an ideal ground, which
+       misses about 44 mV at twice the carrier at the axis codes, and the
+       enable, range and vbias lines and clk_code carried no load.
+     - serious
+     - The core's vss returns to the board through two bond wires of 1 nH
+       and 0.1 ohm each. The decoder's bridges stay on node 0, the board
+       ground. The arrays carry the vbias and vcasc lines as five RC
+       sections (650 um at 0.1 ohm/um and 0.2 fF/um), 65 fF on each enable
+       line, 130 fF on the range trunk and 32 fF on each branch, and
+       clk_code carries 55 fF for the decoder's clock root.
+     - Every transmitter row runs on the new fixture.
+   * - D6
+     - The datasheet lacked what an integrator needs (drain peak above vdd,
+       vdd_pa against vdd, clock duty cycle, code timing, idle current).
+     - serious
+     - Planned with the drawn core (fifth step).
+     - Not yet covered.
+   * - D7
+     - The clock generator's met3 trims were fitted to the block alone.
+     - serious
+     - Planned with the drawn drivers beside it (fifth step).
+     - Not yet covered.
+   * - D8
+     - Documents contradicted each other or their runs.
+     - minor
+     - Every figure of README and datasheet comes from the CI run named at
+       its table, or from a named design run on the same circuits. The
+       supply row covers the transistors, and the decoder's routed power
+       is added beside it.
+     - Reading.
+   * - P1
+     - At slow_cold the replica asks for more than vdd, so its feed leaves
+       saturation and the cascode source falls toward 0.33 V.
+     - serious
+     - The replica of doc/failures.md item 19 took a 64 um cascode and a
+       300 um pfet diode, which kept the source at 0.366 V at slow_cold
+       with a 71 mV feed drop. It is not kept, so the gates are on vdd,
+       where the source is 0.375 V at slow_cold at a 1.0 V swing.
+     - Rows ``cascode_source`` and ``cell_current``; ``make crossed``.
+   * - P2
+     - The cell current is capped by the cascode margin at the lowest
+       trough, and 250 uA broke the supply budget.
+     - serious
+     - The replica design chose 220 uA, capped by the 46 mW supply
+       budget (42.9 mW and 2.1 mW of decoder). With the gates on vdd the
+       cell stays at 200 uA, 4 times iref.
+     - Rows ``cascode_margin`` and ``supply_power``; the decoder's power
+       from decoder_flow.
+   * - P3
+     - A compression fitted on one axis carries the axis' rise to (63,63)
+       and reads 0.26 to 0.44 dB off.
+     - serious
+     - Per-path tables from each axis, and C fitted only on two-path
+       segments short of full code, with the refusal to extrapolate.
+     - Row ``model_agreement``; ``tests/test_model.py`` (a compression a
+       straight line gets wrong, and the refusal to extrapolate).
+   * - P4
+     - The fourth step's additions took CI from 184 to about 225 CPU
+       minutes.
+     - serious
+     - Not met: see README section 5 and signoff/pending (ci_run_cost).
+       The model bench's two array decks and its longer transmitter run,
+       the clock generator's eight samples and start-up bench, the fixture
+       and device bypass off each added cost.
+     - README run-cost table; ``/usr/bin/time -v`` of the CI run.
+   * - P5
+     - The array's vss return and pulse-line resistance would vanish in a
+       capacitance-only extraction.
+     - serious
+     - Planned with the drawn array (fifth step).
+     - Not yet covered.
+   * - N1
+     - The solver settings were judged against a slightly tighter run, not
+       a converged one. Against reltol 1e-3 with device bypass off, the
+       sign-off settings moved the segment phasors of tx_quadrants by up to
+       0.119 dB and 0.50 deg, and the low-range carrier of tx_modes by
+       1.27 deg.
+     - serious
+     - Device bypass is off in every configuration, which met the rule
+       on tx_quadrants (0.030 dB and 0.165 deg) for about 17 % more CPU
+       time, and tx_modes (0.003 dB and 0.132 deg). reltol 1e-3 alone also
+       met it, for 67 % more.
+     - ``make solver``; doc/failures.md item 18.
+   * - N2
+     - The carrier DFT integrated by trapezoids on the simulator's steps,
+       up to 0.18 dB off near 50 dBc of image rejection, and its kernel was
+       fixed at 433.92 MHz.
+     - minor
+     - The phasor integrates the waveform as straight lines between the
+       steps exactly, and each segment takes its carrier period from
+       clk_code.
+     - ``tests/test_rf_carrier.py``.
+   * - N3
+     - Counter start-up from a supply ramp was never shown; every bench set
+       the start state with .ic.
+     - serious
+     - clkgen_startup ramps vdd with the pin clock running and no .ic.
+     - Row ``clkgen_startup`` at the three corners.
+   * - N4
+     - ``make tx`` printed nothing for ten minutes, there was no ``make
+       help``, and ``python3 -m hydrac.rf --help`` answered with an error.
+     - minor
+     - ``make help``, a line before the run, and ``--help`` on every
+       measurement command.
+     - ``tests/test_command_help.py``.

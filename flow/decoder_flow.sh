@@ -78,6 +78,20 @@ for corner in slow fast; do
 done
 
 # ----------------------------------------------------------------------------
+# Power at the typical view
+# ----------------------------------------------------------------------------
+
+typical_lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+[[ -f $typical_lib ]] || fail "no typical Liberty view"
+
+out=$work/power
+mkdir -p "$out"
+POWER_DIR=$out POWER_LIB=$typical_lib openroad -exit -no_init flow/decoder/power.tcl \
+    > "$out/power.log" 2>&1 || fail "power report failed, see $out/power.log"
+power_w=$(awk '$1 == "power" && $2 == "total_w" { print $3 }' "$out/power.log")
+echo "decoder_flow: typical ($(basename "$typical_lib" .lib)) power ${power_w:-none} W" >&2
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -101,6 +115,13 @@ else
 fi
 if value=$(printf '%s\n' "${hold[@]}" | worst); then
     echo "hold_slack_ns = $value"
+else
+    status=1
+fi
+if value=$(awk -v watts="$power_w" 'BEGIN {
+        if (watts !~ /^[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/ || watts <= 0 || watts > 1) exit 1
+        printf "%.4f\n", watts * 1000 }'); then
+    echo "power_mw = $value"
 else
     status=1
 fi

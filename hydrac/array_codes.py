@@ -151,7 +151,7 @@ def measure(path):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    return run_command(lambda: measure(wave_argument(arguments, FILE_NAME, USAGE)))
+    return run_command(lambda: measure(wave_argument(arguments, FILE_NAME, USAGE)), arguments, USAGE)
 
 
 if __name__ == "__main__":

@@ -75,7 +75,7 @@ def measure(wave):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    return run_command(lambda: measure(read_wave(wave_argument(arguments, FILE_NAME, USAGE))))
+    return run_command(lambda: measure(read_wave(wave_argument(arguments, FILE_NAME, USAGE))), arguments, USAGE)
 
 
 if __name__ == "__main__":

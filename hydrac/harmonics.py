@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from hydrac.rf import COMMON_COLUMNS, FULL_SCALE, OMEGA, bench_holds, dbm, decibels, settled_phasor, window
-from hydrac.segments import describe, find_segments
+from hydrac.rf import COMMON_COLUMNS, FULL_SCALE, bench_holds, dbm, decibels, line_phasor, settled_phasor
+from hydrac.segments import PERIOD, describe, find_segments
 from hydrac.wave import MeasureError, wave_argument, read_wave, run_command
 
 ORDERS = range(2, 6)
@@ -15,25 +15,14 @@ ORDERS = range(2, 6)
 USAGE = "usage: python3 -m hydrac.harmonics [WAVE]"
 
 
-def harmonic_phasor(time, value, start, stop, order):
+def harmonic_phasor(time, value, start, stop, order, period=PERIOD):
     """Phasor of harmonic order, 2/T_w times the integral of x(t) exp(-j order w t).
 
     The integral is exact for the piecewise-linear waveform between the
     simulator's own steps. Trapezoids on the product would leak the carrier
     into the upper harmonics where the steps are uneven.
     """
-    points, samples = window(time, value, start, stop)
-    omega = order * OMEGA
-    turn = np.exp(-1j * omega * points)
-
-    # integration by parts over the ends, each ramp and each jump, a step of no length
-    step = np.diff(points)
-    rise = np.diff(samples)
-    ramp = step > 0
-    slope = np.divide(rise, step, out=np.zeros_like(rise), where=ramp)
-    inner = np.where(ramp, slope * np.diff(turn) / omega ** 2, -1j * rise * turn[:-1] / omega)
-    ends = 1j * (samples[-1] * turn[-1] - samples[0] * turn[0]) / omega
-    return 2 * (ends + np.sum(inner)) / (stop - start)
+    return line_phasor(time, value, start, stop, order * 2 * np.pi / period)
 
 
 def harmonic_figures(wave):
@@ -48,7 +37,7 @@ def harmonic_figures(wave):
     carrier = settled_phasor(wave, segment)
     figures = {"carrier_dbm": dbm("carrier_dbm", carrier)}
     for order in ORDERS:
-        level = harmonic_phasor(wave.time, wave["rf"], segment.start, segment.stop, order)
+        level = harmonic_phasor(wave.time, wave["rf"], segment.start, segment.stop, order, segment.period)
         figures[f"h{order}_dbm"] = dbm(f"h{order}_dbm", level)
         figures[f"h{order}_dbc"] = decibels(f"h{order}_dbc", abs(level), abs(carrier))
     return figures
@@ -64,7 +53,7 @@ def harmonics_command(arguments):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    return run_command(lambda: harmonics_command(arguments))
+    return run_command(lambda: harmonics_command(arguments), arguments, USAGE)
 
 
 if __name__ == "__main__":

@@ -3,205 +3,94 @@
 # ============================================================================
 
 import os
-import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from hydrac import array_codes, rf
-from hydrac.segments import PERIOD, WINDOW_PERIODS, Segment, find_segments
-from hydrac.wave import MeasureError, read_wave, run_command, take_option
+from hydrac.segments import PERIOD, Segment, describe, find_segments
+from hydrac.spice import ROOT, simulate
+from hydrac.wave import MeasureError, run_command
 
 # ----------------------------------------------------------------------------
 # Constants
 # ----------------------------------------------------------------------------
 
-ROOT  = Path(__file__).resolve().parents[1]
 CELLS = 63
 CODES = CELLS + 1
 
-# Holds of array_carrier, in order, all in full range
-CARRIER_CODES   = [32, 63]
+# Holds of array_carrier and array_carrier_q, in carrier periods. The first
+# holds 8 periods of pulses with every cell off and 12 after the first
+# code turns on.
+CARRIER_CODES   = [16, 32, 48, CELLS]
+TURN_ON_PERIODS = 20
 CARRIER_PERIODS = 8
+LOW_PERIODS     = 12
+I_HOLDS         = [TURN_ON_PERIODS] + [CARRIER_PERIODS] * (len(CARRIER_CODES) - 1)
+Q_HOLDS         = I_HOLDS + [LOW_PERIODS]
 
-# One tail finger in four stays on in low range. The model benches hold no
-# low-range code, to keep within the run-cost budget, so the model takes the
-# design ratio. tx_modes measures the transistors' drop, about 12.4 dB
-# against the ratio's 12.04 dB.
-NOMINAL_RANGE_RATIO = 0.25
-HOLD_TOL        = 0.01
+# Hold starts are snapped to whole periods, so a hold may differ from its
+# length by the snap alone.
+HOLD_TOL = 0.01
 
 # The hold staircase is in volts per hold, as array_codes' code staircase.
 STEP_MARGIN = 0.02
 
+# The compression fit refuses amplitudes more than this far past the
+# largest linear amplitude that it holds.
+EXTRAPOLATION = 0.10
+
+# Two-path codes of tx_model that the compression is fitted on
+COMPRESSION_CODES = [(CELLS, 44, True), (CELLS, 56, True)]
+I_AXIS            = (CELLS, 0, True)
+Q_AXIS            = (0, CELLS, True)
+FULL_CODE         = (CELLS, CELLS, True)
+LOW_CODE          = (CELLS, CELLS, False)
+
+# A leak of -65.6 dBc (tx_modes at slow_cold, the worst of the corners) is
+# 5.2e-4 of full code, so even in phase it moves full code by
+# 20 log10(1 + 5.2e-4) = 0.0046 dB. The model therefore holds no leakage
+# and the model benches run no (0,0) segment.
+LEAKAGE = 0j
+
+# Design ratio of the I-axis table of model_inl, which holds no low-range
+# code and reaches none
+NOMINAL_RANGE_RATIO = 0.25
+
 DECKS = {
-    "array_codes":      "benches/array_codes.spice",
-    "array_carrier":    "benches/array_carrier.spice",
-    "tx_superposition": "benches/tx_superposition.spice",
-}
-WAVES = {
-    "array_codes":      "array_codes.txt",
-    "array_carrier":    "array_carrier.txt",
-    "tx_superposition": "wave.txt",
+    "array_codes":     ("benches/array_codes.spice",     "array_codes.txt"),
+    "array_carrier":   ("benches/array_carrier.spice",   "array_carrier.txt"),
+    "array_carrier_q": ("benches/array_carrier_q.spice", "array_carrier.txt"),
+    "tx_model":        ("benches/tx_model.spice",        "wave.txt"),
+    "tx_model_low":    ("benches/tx_model_low.spice",    "wave.txt"),
 }
 
 MODEL_SOURCES = ["model/hydrac_model.sv", "model/hydrac_model_sweep.sv"]
 
-SCALARS = ["amplitude_i", "amplitude_q", "phase_i_deg", "quadrature_error_deg", "range_ratio",
-           "leakage_re", "leakage_im"]
+SCALARS = ["amplitude_i", "amplitude_q", "phase_i_deg", "quadrature_error_deg", "range_ratio", "range_phase_deg",
+           "leakage_re", "leakage_im", "compression_knee", "compression_limit"]
+COMPRESSION_TERMS = 2
+TABLE_ENTRIES = 4 * CODES + len(SCALARS) + 2 * COMPRESSION_TERMS
 
-USAGE = ("usage: python3 -m hydrac.model inl|agreement [FOLDER]\n"
-         "       python3 -m hydrac.model records FOLDER... [--plot OUT.png]")
-
-# ----------------------------------------------------------------------------
-# Decks through the sign-off header and netlist
-# ----------------------------------------------------------------------------
-
-INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
-
-# A co-simulation that fails to start leaves ngspice running with its
-# outputs stuck, so its complaints void the run as an error does.
-LOG_ERROR = re.compile(r"^\s*error|unable to open|mismatched XSPICE/co-simulator|simulation interrupted",
-                       re.IGNORECASE)
+USAGE = "usage: python3 -m hydrac.model inl|agreement [FOLDER]"
 
 
-def expand(deck, seen=()):
-    """The deck's lines with every include of a project file written in place, and $ROOT filled in."""
-    deck = Path(deck).resolve()
-    if deck in seen:
-        raise MeasureError(f"{deck} includes itself")
-    lines = []
-    for line in deck.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            target = Path(match.group(2).strip("'\"").replace("$ROOT", str(ROOT)))
-            target = target if target.is_absolute() else (deck.parent / target).resolve()
-            if ROOT in target.parents:
-                lines += expand(target, seen + (deck,))
-                continue
-            line = f"{match.group(1)}{target}{match.group(3)}"
-        lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
-
-
-def compose(deck, header, netlist, cells=None):
-    """The deck behind the corner header, the cell netlist and any kit cells, its project includes in place."""
-    lines = expand(deck)
-    includes = [f".include {header}", f".include {netlist}"] + ([f".include {cells}"] if cells else [])
-    return "\n".join([lines[0]] + includes + lines[1:]) + "\n"
-
-
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CELL_NAME = re.compile(r"\bsky130_fd_sc_hd__\w+")
-SUBCKT    = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-
-
-def deck_files(deck):
-    """The deck and every file that it includes, in the order read."""
-    files, pending = [], [Path(deck).resolve()]
-    while pending:
-        path = pending.pop(0)
-        if path in files:
-            continue
-        files.append(path)
-        for line in path.read_text().splitlines():
-            match = INCLUDE.match(line)
-            if match and "$" not in match.group(2):
-                target = Path(match.group(2).strip("'\""))
-                pending.append(target if target.is_absolute() else (path.parent / target).resolve())
-    return files
-
-
-def kit_cells(deck, netlist):
-    """Subcircuits of the kit's standard cells that the deck uses and the cell netlist lacks.
-
-    The sign-off tool copies these into the netlist of a plain deck, but a
-    command's netlist holds only its listed cells and what they use.
-    """
-    defined = set(SUBCKT.findall(Path(netlist).read_text()))
-    wanted = set()
-    for path in deck_files(deck):
-        wanted |= set(CELL_NAME.findall(path.read_text()))
-    wanted -= defined
-    if not wanted:
-        return ""
-
-    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
-    if not kit.is_file():
-        raise MeasureError(f"{kit} does not exist, so the standard cells of the decks cannot be read")
-    blocks = {}
-    name = None
-    for line in kit.read_text().splitlines():
-        match = SUBCKT.match(line)
-        if match:
-            name = match.group(1)
-            blocks[name] = []
-        if name is not None:
-            blocks[name].append(line)
-            if line.lower().startswith(".ends"):
-                name = None
-    missing = sorted(wanted - set(blocks))
-    if missing:
-        raise MeasureError(f"{kit} has no subcircuit {', '.join(missing)}")
-    return "\n".join("\n".join(blocks[cell]) for cell in sorted(wanted)) + "\n"
-
-
-def spice_init():
-    """The sign-off tool's run settings, with the project's own [spice] init lines."""
-    with open(ROOT / "signoff" / "hydrac.toml", "rb") as handle:
-        config = tomllib.load(handle)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-    return "\n".join(lines + list(config.get("spice", {}).get("init", []))) + "\n"
-
-
-def signoff_files():
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set, so the blocks cannot be simulated "
-                           "(run this as a sign-off command bench)")
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise MeasureError(f"{path} does not exist")
-    return header, netlist
-
-
-def simulate(bench, folder):
-    """Run one deck in its own folder and return its waveform."""
-    header, netlist = signoff_files()
-    folder = Path(folder) / bench
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice_init())
-    cells = folder / "kit_cells.spice"
-    cells.write_text(kit_cells(ROOT / DECKS[bench], netlist))
-    deck = folder / f"{bench}.spice"
-    deck.write_text(compose(ROOT / DECKS[bench], header, netlist, cells))
-    wave = folder / WAVES[bench]
-    if wave.exists():
-        wave.unlink()
-
-    with open(folder / f"{bench}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice stopped with exit code {result.returncode} on {bench} (see {folder}/{bench}.log)")
-    complaint = next((line for line in (folder / f"{bench}.log").read_text().splitlines()
-                      if LOG_ERROR.search(line)), None)
-    if complaint:
-        raise MeasureError(f"ngspice reported on {bench}: {complaint.strip()} (see {folder}/{bench}.log)")
-    if not wave.exists():
-        raise MeasureError(f"ngspice wrote no {wave.name} for {bench} (see {folder}/{bench}.log)")
-    return read_wave(wave)
+def run_deck(bench, folder):
+    deck, wave_name = DECKS[bench]
+    return simulate(bench, deck, wave_name, folder)
 
 # ----------------------------------------------------------------------------
 # Array carriers at a few codes
 # ----------------------------------------------------------------------------
 
-def hold_starts(wave, holds=len(CARRIER_CODES)):
-    """Start times of the holds of array_carrier, from its staircase."""
+def hold_starts(wave, lengths):
+    """Start times of the holds of an array carrier deck, from its staircase, checked against their lengths."""
     time, level = wave.time, wave["step"]
+    holds = len(lengths)
     if abs(level[0]) > STEP_MARGIN:
         raise MeasureError(f"{wave.path}: the hold staircase starts at {level[0]:g}, not at hold 0")
 
@@ -218,108 +107,293 @@ def hold_starts(wave, holds=len(CARRIER_CODES)):
     # time steps straddle each edge, so the starts are snapped to whole periods
     starts = np.round(np.array(starts) / PERIOD) * PERIOD
     bounds = np.append(starts, time[-1])
-    for hold, length in enumerate(np.diff(bounds)):
-        if abs(length - CARRIER_PERIODS * PERIOD) > HOLD_TOL * CARRIER_PERIODS * PERIOD:
-            raise MeasureError(f"{wave.path}: hold {hold} lasts {length * 1e9:.3f} ns, not "
-                               f"{CARRIER_PERIODS} carrier periods (truncated waveform?)")
+    for hold, (length, periods) in enumerate(zip(np.diff(bounds), lengths)):
+        if abs(length - periods * PERIOD) > HOLD_TOL * periods * PERIOD:
+            raise MeasureError(f"{wave.path}: hold {hold} lasts {length * 1e9:.3f} ns, not {periods} carrier "
+                               f"periods (truncated waveform?)")
     return starts
 
 
-def array_carriers(wave):
-    """Settled carrier phasors of the I array at the sampled codes, {code: phasor}."""
+def hold_phasors(wave, keys, lengths):
+    """Settled carrier of each hold, in hold order."""
     wave.require(["time", "rf", "step"])
-    return {code: rf.settled_phasor(wave, Segment(start, code, 0, True, CARRIER_PERIODS))
-            for start, code in zip(hold_starts(wave), CARRIER_CODES)}
+    return [rf.settled_phasor(wave, Segment(capture=start, code_i=key[0], code_q=key[1], full=key[2], hold=periods))
+            for start, key, periods in zip(hold_starts(wave, lengths), keys, lengths)]
+
+
+def i_carriers(wave):
+    """Carriers of the I array at CARRIER_CODES, {code: phasor}."""
+    keys = [(code, 0, True) for code in CARRIER_CODES]
+    return dict(zip(CARRIER_CODES, hold_phasors(wave, keys, I_HOLDS)))
+
+
+def q_carriers(wave):
+    """Carriers of the Q array at CARRIER_CODES, {code: phasor}, and its carrier at 63 in low range."""
+    keys = [(0, code, True) for code in CARRIER_CODES] + [(0, CELLS, False)]
+    phasors = hold_phasors(wave, keys, Q_HOLDS)
+    return dict(zip(CARRIER_CODES, phasors)), phasors[-1]
 
 # ----------------------------------------------------------------------------
-# Tables
+# Per-path tables T(k)
 # ----------------------------------------------------------------------------
 
-def transfer(currents, carriers):
-    """Amplitude transfer over magnitudes 0 to 63, 1 at 63.
-
-    The static code currents give the shape. The carrier at the sampled codes
-    corrects it for what the static run cannot see, by a factor that is a
-    straight line in code through the sampled codes (least squares beyond
-    two). The correction is taken as linear because its causes, the drain
-    swing and the kick of the tails on their own vbias, both grow with the
-    number of cells that conduct.
-    """
+def static_shape(currents):
+    """Static current over magnitudes 0 to 63, 0 at code 0 and 1 at 63."""
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (CODES,):
         raise MeasureError(f"expected {CODES} code currents, got {currents.size}")
     span = currents[-1] - currents[0]
     if not span > 0:
         raise MeasureError("the current at the top code is not above the current at code 0")
-    shape = (currents - currents[0]) / span
+    return (currents - currents[0]) / span
 
+
+def correction(shape, carriers):
+    """Complex carrier over static shape at the sampled codes, 1 at 63."""
     codes = sorted(carriers)
-    if CELLS not in codes or len(codes) < 2 or codes[0] < 1:
-        raise MeasureError(f"the carrier table needs code {CELLS} and at least one other code above 0")
-    top = abs(carriers[CELLS])
-    correction = []
+    if CELLS not in codes or len(codes) < 4 or codes[0] < 1:
+        raise MeasureError(f"the carrier table needs code {CELLS} and at least three other codes above 0, "
+                           f"got {codes}")
+    top = carriers[CELLS]
+    if not abs(top) > 0:
+        raise MeasureError(f"the carrier at code {CELLS} is zero")
+    ratios = []
     for code in codes:
         if not shape[code] > 0:
             raise MeasureError(f"the static current at code {code} is not above code 0, so the carrier there "
                                f"cannot correct it")
-        correction.append(abs(carriers[code]) / top / shape[code])
-
-    slope, offset = np.polyfit(codes, correction, 1)
-    line = offset + slope * np.arange(CODES)
-    return shape * line / line[CELLS]
+        ratios.append(carriers[code] / top / shape[code])
+    return np.array(codes), np.array(ratios)
 
 
-def scalars_from_array(full):
-    """Path scalars from the I array alone for the I-axis INL, in full range.
+def interpolate_correction(codes, ratios):
+    """The correction at every code, in dB and degrees.
 
-    Q is the I array's copy a quarter period on and the leakage is zero,
-    because neither reaches a magnitude on the I axis. A leakage of -68 dBc
-    (tx_modes) would move no code by a thousandth of an LSB.
+    Between the sampled codes it is a shape-preserving piecewise cubic in code,
+    fitted to gain and phase apart. Below the lowest sampled code it goes
+    on as a line with the cubic's slope there, because a cubic run
+    past its end swings on codes whose current is small.
     """
-    top = full[CELLS]
+    gain = 20 * np.log10(np.abs(ratios))
+    phase = np.degrees(np.unwrap(np.angle(ratios)))
+    every = np.arange(CODES, dtype=float)
+    result = []
+    for values in (gain, phase):
+        curve = PchipInterpolator(codes, values, extrapolate=False)
+        slope = curve.derivative()(codes[0])
+        inside = curve(np.clip(every, codes[0], codes[-1]))
+        below = every < codes[0]
+        inside[below] = values[0] + slope * (every[below] - codes[0])
+        result.append(inside)
+    return result
+
+
+def transfer(currents, carriers):
+    """Complex per-path table over magnitudes 0 to 63, 1 at 63.
+
+    The static code currents give the shape. The carrier at the sampled
+    codes corrects it, in gain and phase, for what the static run cannot
+    see: the tails' kick on their own vbias and the pulse line's delay.
+    """
+    shape = static_shape(currents)
+    codes, ratios = correction(shape, carriers)
+    gain_db, phase_deg = interpolate_correction(codes, ratios)
+    table = shape * 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase_deg))
+    table[CELLS] = 1.0
+    return table
+
+
+def top_gain_db(table, carriers):
+    """Carrier per code at the top code over that at the lowest sampled code, in dB.
+
+    It is positive where the carrier per code rises with code and negative
+    where the top codes compress.
+    """
+    lowest = min(carriers)
+    return rf.decibels("top code gain", lowest * abs(table[CELLS]), CELLS * abs(table[lowest]))
+
+# ----------------------------------------------------------------------------
+# Shared drain compression C(|P_lin|)
+# ----------------------------------------------------------------------------
+
+class Compression:
+    """C(a) = 10^(g(x)/20) exp(j p(x)) with x = a / knee - 1 above the knee, and 1 below it.
+
+    g and p are polynomials in x without a constant term, so that C meets 1
+    at the knee, the larger of the two axis amplitudes. Beyond
+    (1 + EXTRAPOLATION) times the largest amplitude that the fit holds, C
+    refuses to answer.
+    """
+
+    def __init__(self, knee, limit, gain_db, phase_deg):
+        self.knee = float(knee)
+        self.limit = float(limit)
+        self.gain_db = np.asarray(gain_db, dtype=float)
+        self.phase_deg = np.asarray(phase_deg, dtype=float)
+
+    def excess(self, amplitude):
+        return max(amplitude / self.knee - 1, 0.0)
+
+    def __call__(self, amplitude):
+        amplitude = float(amplitude)
+        if amplitude > self.limit:
+            raise MeasureError(f"the compression fit holds amplitudes up to {self.limit / (1 + EXTRAPOLATION):.4f} V "
+                               f"and refuses {amplitude:.4f} V, more than {EXTRAPOLATION:.0%} past them")
+        powers = self.excess(amplitude) ** np.arange(1, COMPRESSION_TERMS + 1)
+        gain = float(powers @ self.gain_db)
+        phase = float(powers @ self.phase_deg)
+        return 10 ** (gain / 20) * np.exp(1j * np.radians(phase))
+
+    def decibels(self, amplitude):
+        return float(20 * np.log10(abs(self(amplitude))))
+
+
+def fit_compression(linear, measured, knee):
+    """Fit C on two-path carriers: measured = C(|linear|) linear at each point.
+
+    Each point must lie above the knee, and the points must hold at least
+    COMPRESSION_TERMS distinct amplitudes, so that the fit is never a line
+    through one ratio.
+    """
+    linear = np.asarray(linear, dtype=complex)
+    measured = np.asarray(measured, dtype=complex)
+    if linear.shape != measured.shape or linear.size < COMPRESSION_TERMS:
+        raise MeasureError(f"the compression fit needs at least {COMPRESSION_TERMS} two-path carriers")
+    if not knee > 0:
+        raise MeasureError("the compression knee (the larger axis amplitude) is not above zero")
+    excess = np.abs(linear) / knee - 1
+    if not np.all(excess > 0):
+        raise MeasureError(f"a two-path carrier lies at {np.min(np.abs(linear)) / knee:.3f} times the axis "
+                           f"amplitude, not above it, so it cannot place the compression")
+    if np.unique(np.round(excess, 6)).size < COMPRESSION_TERMS:
+        raise MeasureError("the two-path carriers hold too few distinct amplitudes for the compression fit")
+
+    ratio = measured / linear
+    basis = excess[:, None] ** np.arange(1, COMPRESSION_TERMS + 1)[None, :]
+    gain, *_ = np.linalg.lstsq(basis, 20 * np.log10(np.abs(ratio)), rcond=None)
+    phase, *_ = np.linalg.lstsq(basis, np.degrees(np.angle(ratio)), rcond=None)
+    limit = (1 + EXTRAPOLATION) * float(np.max(np.abs(linear)))
+    return Compression(knee, limit, gain, phase)
+
+
+def identity_compression(knee, limit):
+    return Compression(knee, limit, np.zeros(COMPRESSION_TERMS), np.zeros(COMPRESSION_TERMS))
+
+
+def range_ratio(full, low, amplitude, compression, steps=20):
+    """R from a path's carrier at 63 in both ranges, solved through C.
+
+    full and low are one path's carriers at code 63 in an array run, and
+    amplitude is that path's linear amplitude in the transmitter.
+    low / full = C(|R| amplitude) R / C(amplitude), solved by iteration.
+    """
+    if not (abs(full) > 0 and abs(low) > 0):
+        raise MeasureError("the range ratio needs a carrier at code 63 in both ranges")
+    measured = low / full * compression(amplitude)
+    ratio = measured
+    for _ in range(steps):
+        ratio = measured / compression(abs(ratio) * amplitude)
+    if abs(measured / compression(abs(ratio) * amplitude) - ratio) > 1e-9 * abs(ratio):
+        raise MeasureError("the range ratio does not converge through the compression")
+    return ratio
+
+# ----------------------------------------------------------------------------
+# The model in Python, for the fit and for checks
+# ----------------------------------------------------------------------------
+
+def linear_carrier(model, code_i, code_q, full=True):
+    """P_lin = R (s_I A_I T_I(|I|) exp(j theta) + s_Q A_Q T_Q(|Q|) exp(j (theta + 90 deg + phi)))."""
+    in_phase = model["amplitude_i"] * np.exp(1j * np.radians(model["phase_i_deg"]))
+    quadrature = model["amplitude_q"] * np.exp(1j * np.radians(model["phase_i_deg"] + 90
+                                                                + model["quadrature_error_deg"]))
+    scale = 1.0 if full else model["range_ratio"] * np.exp(1j * np.radians(model["range_phase_deg"]))
+    return scale * (np.sign(code_i) * in_phase * model["transfer_i"][abs(code_i)]
+                    + np.sign(code_q) * quadrature * model["transfer_q"][abs(code_q)])
+
+
+def carrier(model, code_i, code_q, full=True):
+    """P = L + C(|P_lin|) P_lin."""
+    linear = linear_carrier(model, code_i, code_q, full)
+    return complex(model["leakage_re"], model["leakage_im"]) + model["compression"](abs(linear)) * linear
+
+
+def path_model(transfer_i, transfer_q, i_axis, q_axis):
+    """Path gains and phases from the transmitter's axis carriers, which sit at or below the knee."""
     return {
-        "amplitude_i":          abs(top),
-        "amplitude_q":          abs(top),
-        "phase_i_deg":          float(np.degrees(np.angle(top))),
-        "quadrature_error_deg": 0.0,
-        "range_ratio":          NOMINAL_RANGE_RATIO,
-        "leakage_re":           0.0,
-        "leakage_im":           0.0,
+        "transfer_i":           np.asarray(transfer_i, dtype=complex),
+        "transfer_q":           np.asarray(transfer_q, dtype=complex),
+        "amplitude_i":          abs(i_axis),
+        "amplitude_q":          abs(q_axis),
+        "phase_i_deg":          float(np.degrees(np.angle(i_axis))),
+        "quadrature_error_deg": float(np.degrees(np.angle(q_axis / (1j * i_axis)))),
+        "range_ratio":          1.0,
+        "range_phase_deg":      0.0,
+        "leakage_re":           LEAKAGE.real,
+        "leakage_im":           LEAKAGE.imag,
     }
 
 
-def scalars_from_axes(i_axis, q_axis):
-    """Path scalars from the transmitter at (63,0) and (0,63).
+def fitted_model(transfer_i, transfer_q, carriers, low_ratio):
+    """The whole model from the tables, the transmitter's carriers and a path's array carriers in both ranges.
 
-    The model benches run no (0,0) segment, to keep within the run-cost
-    budget, so their tables carry no leakage. tx_modes measures it on the
-    transistors, about -68 dBc, where it moves the full-code carrier by
-    0.003 dB.
+    carriers maps tx_model's codes to their phasors, low_ratio holds the Q
+    array's carrier at 63 in full and in low range.
     """
-    in_phase, quadrature = i_axis, q_axis
-    return {
-        "amplitude_i":          abs(in_phase),
-        "amplitude_q":          abs(quadrature),
-        "phase_i_deg":          float(np.degrees(np.angle(in_phase))),
-        "quadrature_error_deg": float(np.degrees(np.angle(quadrature / (1j * in_phase)))),
-        "range_ratio":          NOMINAL_RANGE_RATIO,
-        "leakage_re":           0.0,
-        "leakage_im":           0.0,
-    }
+    for key in [I_AXIS, Q_AXIS] + COMPRESSION_CODES:
+        if key not in carriers:
+            raise MeasureError(f"the model fit has no carrier at {describe(key)}")
+    if FULL_CODE in carriers or LOW_CODE in carriers:
+        raise MeasureError("the model fit was handed a carrier at (63,63), which it must predict, never read")
+
+    model = path_model(transfer_i, transfer_q, carriers[I_AXIS], carriers[Q_AXIS])
+    knee = max(model["amplitude_i"], model["amplitude_q"])
+    linear = [linear_carrier(model, *key) for key in COMPRESSION_CODES]
+    model["compression"] = fit_compression(linear, [carriers[key] for key in COMPRESSION_CODES], knee)
+
+    full, low = low_ratio
+    ratio = range_ratio(full, low, model["amplitude_q"], model["compression"])
+    model["range_ratio"] = abs(ratio)
+    model["range_phase_deg"] = float(np.degrees(np.angle(ratio)))
+    return model
 
 
-def write_table(path, table, scalars):
-    table = np.asarray(table, dtype=float)
-    if table.shape != (CODES,) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"the transfer table must hold {CODES} finite values")
+def inl_model(transfer_i, i_top):
+    """Model for the I axis alone, from the I array's carrier at 63.
+
+    Q copies I, and C is one up to twice the axis amplitude, because no code
+    on the I axis reaches a second path or the knee.
+    """
+    model = path_model(transfer_i, transfer_i, i_top, 1j * i_top)
+    model["range_ratio"] = NOMINAL_RANGE_RATIO
+    model["compression"] = identity_compression(abs(i_top), 2 * abs(i_top))
+    return model
+
+# ----------------------------------------------------------------------------
+# Table file
+# ----------------------------------------------------------------------------
+
+def write_table(path, model):
     lines = []
-    for path_name in ("transfer_i", "transfer_q"):
-        lines += [f"{path_name} {code} {value:.9e}" for code, value in enumerate(table)]
+    for name in ("transfer_i", "transfer_q"):
+        table = np.asarray(model[name], dtype=complex)
+        if table.shape != (CODES,) or not np.all(np.isfinite(table)):
+            raise MeasureError(f"{name} must hold {CODES} finite values")
+        lines += [f"{name}_re {code} {value.real:.9e}" for code, value in enumerate(table)]
+        lines += [f"{name}_im {code} {value.imag:.9e}" for code, value in enumerate(table)]
+
+    compression = model["compression"]
+    scalars = {name: model[name] for name in SCALARS[:-2]}
+    scalars["compression_knee"] = compression.knee
+    scalars["compression_limit"] = compression.limit
     for name in SCALARS:
         value = float(scalars[name])
         if not np.isfinite(value):
             raise MeasureError(f"model entry {name} has no finite value")
         lines.append(f"{name} 0 {value:.9e}")
+    for name, terms in (("compression_gain_db", compression.gain_db), ("compression_phase_deg", compression.phase_deg)):
+        if terms.shape != (COMPRESSION_TERMS,) or not np.all(np.isfinite(terms)):
+            raise MeasureError(f"{name} must hold {COMPRESSION_TERMS} finite terms")
+        lines += [f"{name} {power} {value:.9e}" for power, value in enumerate(terms, start=1)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 # ----------------------------------------------------------------------------
@@ -394,22 +468,12 @@ def linearity(magnitudes):
     }
 
 
-def agreement(model, transistors):
+def agreement(model, transistors, prefix=""):
     return {
-        "agreement_db":   abs(rf.decibels("agreement", abs(model), abs(transistors))),
-        "model_dbm":      rf.dbm("model carrier", model),
-        "transistor_dbm": rf.dbm("transistor carrier", transistors),
+        f"{prefix}agreement_db":   abs(rf.decibels("agreement", abs(model), abs(transistors))),
+        f"{prefix}model_dbm":      rf.dbm("model carrier", model),
+        f"{prefix}transistor_dbm": rf.dbm("transistor carrier", transistors),
     }
-
-
-def top_gain_db(table, carriers):
-    """Carrier per code at the top code over that at the lowest sampled code, in dB.
-
-    It is positive where the carrier per code rises with code and negative
-    where the top codes compress.
-    """
-    lowest = min(carriers)
-    return rf.decibels("top code gain", lowest * table[CELLS], CELLS * table[lowest])
 
 
 def check_figures(figures):
@@ -422,134 +486,55 @@ def check_figures(figures):
 # Benches
 # ----------------------------------------------------------------------------
 
-def array_tables(folder):
-    """The amplitude table from the static currents and the carriers, and the carriers themselves."""
-    currents = array_codes.wave_currents(simulate("array_codes", folder))
-    carriers = array_carriers(simulate("array_carrier", folder))
-    return transfer(currents, carriers), carriers
-
-
 def i_axis_codes():
     return [(code, 0, True) for code in range(CODES)]
 
 
+def segment_carriers(wave, bench):
+    """Settled carrier of each of the bench's codes, {code: phasor}."""
+    segments = {segment.key: segment for segment in find_segments(wave, holds=rf.bench_holds(bench))}
+    missing = [key for key in rf.bench_codes(bench) if key not in segments]
+    if missing:
+        raise MeasureError(f"{wave.path}: no segment at {', '.join(describe(key) for key in missing)}")
+    return {key: rf.settled_phasor(wave, segments[key]) for key in rf.bench_codes(bench)}
+
+
 def bench_inl(folder):
-    table, full = array_tables(folder)
+    currents = array_codes.wave_currents(run_deck("array_codes", folder))
+    carriers = i_carriers(run_deck("array_carrier", folder))
+    table = transfer(currents, carriers)
+
     table_path = Path(folder) / "model_table.txt"
-    write_table(table_path, table, scalars_from_array(full))
-    carriers = run_model(table_path, i_axis_codes(), Path(folder) / "model")
-    figures = linearity(np.abs(carriers))
-    figures["top_gain_db"] = top_gain_db(table, full)
+    write_table(table_path, inl_model(table, carriers[CELLS]))
+    magnitudes = np.abs(run_model(table_path, i_axis_codes(), Path(folder) / "model"))
+    figures = linearity(magnitudes)
+    figures["top_gain_db"] = top_gain_db(table, carriers)
     return check_figures(figures)
 
 
 def bench_agreement(folder):
-    table, _ = array_tables(folder)
-    wave = simulate("tx_superposition", folder)
-    segments = {segment.key: segment for segment in find_segments(wave, holds=rf.bench_holds("tx_superposition"))}
-    keys = {"i_axis": (CELLS, 0, True), "q_axis": (0, CELLS, True), "full": (CELLS, CELLS, True)}
-    missing = [key for key in keys.values() if key not in segments]
-    if missing:
-        raise MeasureError(f"{wave.path}: no segment at {', '.join(map(str, missing))}")
-    carriers = {name: rf.settled_phasor(wave, segments[key]) for name, key in keys.items()}
+    currents = array_codes.wave_currents(run_deck("array_codes", folder))
+    i_array = i_carriers(run_deck("array_carrier", folder))
+    q_array, q_low = q_carriers(run_deck("array_carrier_q", folder))
+    transfer_i = transfer(currents, i_array)
+    transfer_q = transfer(currents, q_array)
+
+    transmitter = segment_carriers(run_deck("tx_model", folder), "tx_model")
+    low = segment_carriers(run_deck("tx_model_low", folder), "tx_model_low")[LOW_CODE]
+    fit = {key: value for key, value in transmitter.items() if key != FULL_CODE}
+    model = fitted_model(transfer_i, transfer_q, fit, (q_array[CELLS], q_low))
 
     table_path = Path(folder) / "model_table.txt"
-    write_table(table_path, table, scalars_from_axes(carriers["i_axis"], carriers["q_axis"]))
-    model = run_model(table_path, [keys["full"]], Path(folder) / "model")[0]
-    return check_figures(agreement(model, carriers["full"]))
+    write_table(table_path, model)
+    full_model, low_model = run_model(table_path, [FULL_CODE, LOW_CODE], Path(folder) / "model")
 
-# ----------------------------------------------------------------------------
-# Records from the model: every code, every corner
-# ----------------------------------------------------------------------------
-
-def constellation_error(table_path, folder):
-    """Largest distance of the model's constellation from the ideal grid that its four corners span, relative to full scale."""
-    codes = [(code_i, code_q, True) for code_i in range(-CELLS, CODES) for code_q in range(-CELLS, CODES)]
-    carriers = run_model(table_path, codes, folder).reshape(2 * CELLS + 1, 2 * CELLS + 1)
-    top = carriers[-1, -1]
-    in_phase = (carriers[-1, CELLS] - carriers[0, CELLS]) / 2
-    quadrature = (carriers[CELLS, -1] - carriers[CELLS, 0]) / 2
-    grid = np.arange(-CELLS, CODES) / CELLS
-    ideal = carriers[CELLS, CELLS] + grid[:, None] * in_phase + grid[None, :] * quadrature
-    return float(np.max(np.abs(carriers - ideal)) / abs(top))
-
-
-SSB_POINTS    = 1024
-SSB_BIN       = 37
-SSB_AMPLITUDE = 60
-
-
-def ssb_spectrum(table_path, folder):
-    """Image and worst spur of a single-sideband tone from the model, in dBc.
-
-    The codes step once a clk_code period through SSB_POINTS samples of a
-    tone of SSB_AMPLITUDE codes at bin SSB_BIN, so the tone is coherent with
-    the record. The spectrum is that of the carrier phasor itself, so the
-    hold between codes (a sinc common to every bin) is left out.
-    """
-    phase = 2 * np.pi * SSB_BIN * np.arange(SSB_POINTS) / SSB_POINTS
-    codes = [(int(round(SSB_AMPLITUDE * np.cos(angle))), int(round(SSB_AMPLITUDE * np.sin(angle))), True)
-             for angle in phase]
-    carriers = run_model(table_path, codes, folder)
-    spectrum = np.abs(np.fft.fft(carriers)) / SSB_POINTS
-    tone = spectrum[SSB_BIN]
-    image = spectrum[-SSB_BIN]
-    others = np.delete(spectrum, [SSB_BIN, SSB_POINTS - SSB_BIN])
-    return {
-        "ssb_image_dbc": rf.decibels("ssb image", max(image, 1e-15 * tone), tone),
-        "ssb_spur_dbc":  rf.decibels("ssb spur", max(others.max(), 1e-15 * tone), tone),
-    }
-
-
-def records(folders, plot_path=None):
-    """INL, DNL, constellation error and a single-sideband spectrum of the model at each corner.
-
-    Each folder is a model run folder, which holds its corner's table.
-    """
-    figures = {}
-    curves = {}
-    for folder in folders:
-        folder = Path(folder)
-        table_path = folder / "model_table.txt"
-        if not table_path.is_file():
-            raise MeasureError(f"{folder} holds no model_table.txt (run the model bench there first)")
-        corner = folder.name
-        i_axis = np.abs(run_model(table_path, i_axis_codes(), folder / "records"))
-        q_axis = np.abs(run_model(table_path, [(0, code, True) for code in range(CODES)], folder / "records"))
-        for axis, magnitudes in (("i", i_axis), ("q", q_axis)):
-            for name, value in linearity(magnitudes).items():
-                figures[f"{corner}_{axis}_{name}"] = value
-        figures[f"{corner}_constellation_error_pct"] = 100 * constellation_error(table_path, folder / "records")
-        for name, value in ssb_spectrum(table_path, folder / "records").items():
-            figures[f"{corner}_{name}"] = value
-        curves[corner] = i_axis
-    if plot_path:
-        plot_transfer(curves, plot_path)
+    figures = agreement(full_model, transmitter[FULL_CODE])
+    figures.update(agreement(low_model, low, prefix="low_"))
+    figures["compression_db"] = model["compression"].decibels(abs(linear_carrier(model, CELLS, CELLS)))
+    figures["range_ratio_db"] = float(20 * np.log10(model["range_ratio"]))
+    figures["top_gain_i_db"] = top_gain_db(transfer_i, i_array)
+    figures["top_gain_q_db"] = top_gain_db(transfer_q, q_array)
     return check_figures(figures)
-
-
-def plot_transfer(curves, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    figure, (amplitude_axes, inl_axes) = pyplot.subplots(1, 2, figsize=(6.4, 3.6), dpi=100)
-    codes = np.arange(CODES)
-    for corner, magnitudes in curves.items():
-        lsb = (magnitudes[-1] - magnitudes[0]) / CELLS
-        amplitude_axes.plot(codes, magnitudes, label=corner)
-        inl_axes.plot(codes, (magnitudes - magnitudes[0] - lsb * codes) / lsb, label=corner)
-    amplitude_axes.set_xlabel("I code (Q = 0)")
-    amplitude_axes.set_ylabel("Carrier at the balun output (V peak)")
-    inl_axes.set_xlabel("I code (Q = 0)")
-    inl_axes.set_ylabel("INL (LSB)")
-    for axes in (amplitude_axes, inl_axes):
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=8)
-    figure.suptitle("Carrier against code, model", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
 
 # ----------------------------------------------------------------------------
 # Command line
@@ -567,12 +552,6 @@ def folder_of(arguments):
 
 
 def measure_command(arguments):
-    if arguments and arguments[0] == "records":
-        arguments = list(arguments)
-        plot = take_option(arguments, "--plot", "a file name", USAGE)
-        if len(arguments) < 2:
-            raise MeasureError(f"records needs at least one model run folder\n{USAGE}")
-        return records(arguments[1:], plot)
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
         raise MeasureError(f"expected a bench name and an optional run folder\n{USAGE}")
     return BENCHES[arguments[0]](folder_of(arguments))
@@ -580,7 +559,7 @@ def measure_command(arguments):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    return run_command(lambda: measure_command(arguments))
+    return run_command(lambda: measure_command(arguments), arguments, USAGE)
 
 
 if __name__ == "__main__":

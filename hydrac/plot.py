@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from hydrac.rf import BENCHES, COMMON_COLUMNS, FULL_SCALE, LOAD_OHM, bench_codes, bench_holds, quadrant_figures, settled_phasor
-from hydrac.segments import CARRIER_HZ, PERIOD, WINDOW_PERIODS, describe, find_segments
+from hydrac.segments import WINDOW_PERIODS, describe, find_segments
 from hydrac.wave import MeasureError, read_wave, run_command, take_option
 
 USAGE = "usage: python3 -m hydrac.plot WAVE OUT.png [--bench NAME] [--constellation]"
@@ -23,15 +23,15 @@ ERROR_SCALE = 20
 
 def spectrum(wave, segment):
     count = WINDOW_PERIODS * POINTS
-    times = segment.start + np.arange(count) * (PERIOD / POINTS)
+    times = segment.start + np.arange(count) * (segment.period / POINTS)
     samples = np.interp(times, wave.time, wave["rf"])
 
     amplitude = np.abs(np.fft.rfft(samples)) / count
     watts = 2 * amplitude ** 2 / LOAD_OHM
     watts[0] /= 2
-    frequency = np.fft.rfftfreq(count, PERIOD / POINTS)
+    frequency = np.fft.rfftfreq(count, segment.period / POINTS)
 
-    keep = frequency <= (HARMONICS + 0.5) * CARRIER_HZ
+    keep = frequency <= (HARMONICS + 0.5) / segment.period
     level = 10 * np.log10(np.maximum(watts[keep], 1e-3 * 10 ** (FLOOR_DBM / 10)) / 1e-3)
     return frequency[keep], level
 
@@ -43,7 +43,7 @@ def write_spectrum(wave, path, bench=None):
     if segment is None:
         raise MeasureError(f"{wave.path}: no segment at code {describe(FULL_SCALE)} to plot")
     frequency, level = spectrum(wave, segment)
-    carrier = int(np.argmin(np.abs(frequency - CARRIER_HZ)))
+    carrier = int(np.argmin(np.abs(frequency - 1 / segment.period)))
 
     import matplotlib
     matplotlib.use("Agg")
@@ -60,7 +60,7 @@ def write_spectrum(wave, path, bench=None):
     axes.set_title(f"{title}output spectrum at {describe(FULL_SCALE)}")
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Power into 50 ohm (dBm)")
-    axes.set_xlim(0, (HARMONICS + 0.5) * CARRIER_HZ / 1e6)
+    axes.set_xlim(0, (HARMONICS + 0.5) / segment.period / 1e6)
     axes.set_ylim(FLOOR_DBM, max(level.max() + 10, FLOOR_DBM + 20))
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -153,7 +153,7 @@ def plot_command(arguments):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    return run_command(lambda: plot_command(arguments))
+    return run_command(lambda: plot_command(arguments), arguments, USAGE)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from hydrac.cascode import cascode_figures
 from hydrac.segments import CARRIER_HZ, CODE_COLUMNS, PERIOD, describe, find_segments
 from hydrac.wave import MeasureError, read_wave, run_command
 
@@ -33,6 +34,9 @@ BENCHES = {
     "tx_modes":         [((63, 63, True), 12), ((63, 63, False), 12), ((0, 0, True), 8)],
     "tx_axes":          [((63, 0, True), 8), ((0, 63, True), 8)],
     "tx_superposition": [((63, 0, True), 8), ((0, 63, True), 8), ((63, 63, True), 12)],
+    "tx_model":         [((63, 0, True), 8), ((0, 63, True), 8), ((63, 44, True), 8), ((63, 56, True), 8),
+                         ((63, 63, True), 8)],
+    "tx_model_low":     [((63, 63, False), 12)],
 }
 
 
@@ -66,17 +70,36 @@ def average(time, value, start, stop):
     return np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / (2 * (stop - start))
 
 
-def phasor(time, value, start, stop):
-    """Carrier phasor 2/T_w times the integral of x(t) exp(-j w t), by trapezoids on the simulator's own steps."""
+def line_phasor(time, value, start, stop, omega):
+    """2/T_w times the integral of x(t) exp(-j omega t), exact for the waveform as straight lines between steps.
+
+    The closed form of each step's integral of (a + b t) exp(-j omega t) is
+    summed with its end terms telescoped, which leaves the window's two ends,
+    each ramp and each jump (a step of no length). Trapezoids on the product
+    moved an image rejection near 60 dBc by up to 0.15 dB on uneven steps of
+    about 240 a period, as the simulator takes them.
+    """
     points, samples = window(time, value, start, stop)
-    product = samples * np.exp(-1j * OMEGA * points)
-    return np.sum((product[1:] + product[:-1]) * np.diff(points)) / (stop - start)
+    turn = np.exp(-1j * omega * points)
+
+    step = np.diff(points)
+    rise = np.diff(samples)
+    ramp = step > 0
+    slope = np.divide(rise, step, out=np.zeros_like(rise), where=ramp)
+    inner = np.where(ramp, slope * np.diff(turn) / omega ** 2, -1j * rise * turn[:-1] / omega)
+    ends = 1j * (samples[-1] * turn[-1] - samples[0] * turn[0]) / omega
+    return 2 * (ends + np.sum(inner)) / (stop - start)
+
+
+def phasor(time, value, start, stop, period=PERIOD):
+    """Carrier phasor 2/T_w times the integral of x(t) exp(-j w t), with w = 2 pi / period."""
+    return line_phasor(time, value, start, stop, 2 * np.pi / period)
 
 
 def settled_phasor(wave, segment, full_scale=None):
-    middle = segment.start + 2 * PERIOD
-    early = phasor(wave.time, wave["rf"], segment.start, middle)
-    late = phasor(wave.time, wave["rf"], middle, segment.stop)
+    middle = segment.start + 2 * segment.period
+    early = phasor(wave.time, wave["rf"], segment.start, middle, segment.period)
+    late = phasor(wave.time, wave["rf"], middle, segment.stop, segment.period)
     carrier = (early + late) / 2
     name = describe(segment.key)
 
@@ -194,6 +217,7 @@ def measure(bench, wave):
         figures = axis_figures(*carriers)
     else:
         figures = superposition_figures(*carriers)
+    figures.update(cascode_figures(bench, wave, segments))
 
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -221,7 +245,7 @@ def measure_command(arguments):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    return run_command(lambda: measure_command(arguments))
+    return run_command(lambda: measure_command(arguments), arguments, USAGE)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ CARRIER_HZ     = 433.92e6
 PERIOD         = 1 / CARRIER_HZ
 HOLD_PERIODS   = 12
 WINDOW_PERIODS = 4
+CLOCK_PERIODS  = 4
 
 I_BITS       = [f"ci{bit}" for bit in range(6, -1, -1)]
 Q_BITS       = [f"cq{bit}" for bit in range(6, -1, -1)]
@@ -28,6 +29,18 @@ SAME_CHANGE = PERIOD / 4
 # Lets a deck stop exactly at the end of its last window.
 END_SLACK = 1e-4 * PERIOD
 
+# The carrier period of a segment is read from clk_code, a quarter of the
+# carrier. Its crossings fall between the simulator's steps and are read to
+# about 2 ps, up to 5e-4 of a clock period, and the phasor's phase grows
+# with absolute time, so that error would turn a segment 100 ns into the run
+# by several degrees. A measured carrier within 0.1 % of the nominal is
+# therefore taken as exactly nominal, which the decks' clock is. A code clock
+# more than 10 % off is a divider fault, not another carrier, and clock
+# periods that differ by more than 1 % within a hold are not a steady clock.
+NOMINAL_WITHIN = 1e-3
+CARRIER_RANGE  = 0.10
+CLOCK_SPREAD   = 0.01
+
 
 @dataclass(frozen=True)
 class Segment:
@@ -36,6 +49,7 @@ class Segment:
     code_q:  int
     full:    bool
     hold:    int = HOLD_PERIODS
+    period:  float = PERIOD
 
     @property
     def key(self):
@@ -43,11 +57,11 @@ class Segment:
 
     @property
     def start(self):
-        return self.capture + (self.hold - WINDOW_PERIODS) * PERIOD
+        return self.capture + (self.hold - WINDOW_PERIODS) * self.period
 
     @property
     def stop(self):
-        return self.capture + self.hold * PERIOD
+        return self.capture + self.hold * self.period
 
 
 def describe(key):
@@ -91,7 +105,8 @@ def find_segments(wave, hold=HOLD_PERIODS, holds=None):
     for index, capture in enumerate(captures):
         segment = _read_code(wave, capture, level, hold)
         periods = holds.get(segment.key, hold)
-        stop = capture + periods * PERIOD
+        period = carrier_period(wave, edges, capture, periods)
+        stop = capture + periods * period
         if stop > time[-1] + END_SLACK:
             raise MeasureError(f"{wave.path}: the waveform ends at {nanoseconds(time[-1])}, before the window of "
                                f"the segment captured at {nanoseconds(capture)} closes at {nanoseconds(stop)} "
@@ -101,19 +116,43 @@ def find_segments(wave, hold=HOLD_PERIODS, holds=None):
         inside = (changes >= capture) & (changes <= stop)
         if inside.any():
             last = changes[inside].max()
-            early = inside & ((captured_at < stop - PERIOD / 2) | (changes < last - SAME_CHANGE))
+            early = inside & ((captured_at < stop - period / 2) | (changes < last - SAME_CHANGE))
             if early.any():
                 raise MeasureError(f"{wave.path}: the code changes at {nanoseconds(changes[early][0])}, inside "
                                    f"the {periods}-period hold of the segment captured at {nanoseconds(capture)}")
 
         # A longer hold would put the window before the end of the code.
-        if index + 1 < captures.size and captures[index + 1] > stop + PERIOD / 2:
+        if index + 1 < captures.size and captures[index + 1] > stop + period / 2:
             raise MeasureError(f"{wave.path}: the segment captured at {nanoseconds(capture)} holds its code until "
                                f"{nanoseconds(captures[index + 1])}, past the end of its {periods}-period hold "
                                f"at {nanoseconds(stop)}")
 
-        segments.append(replace(segment, hold=periods))
+        segments.append(replace(segment, hold=periods, period=period))
     return segments
+
+
+def carrier_period(wave, edges, capture, hold):
+    """Carrier period over a hold, from the clk_code rising edges that it spans."""
+    first = int(np.searchsorted(edges, capture))
+    spanned = edges[first:first + max(1, hold // CLOCK_PERIODS) + 1]
+    if spanned.size < 2:
+        raise MeasureError(f"{wave.path}: no clk_code period follows the capture at {nanoseconds(capture)}, "
+                           f"so the carrier period is unknown (truncated waveform)")
+
+    clocks = np.diff(spanned)
+    if clocks.max() - clocks.min() > CLOCK_SPREAD * clocks.mean():
+        raise MeasureError(f"{wave.path}: clk_code periods from {nanoseconds(clocks.min())} to "
+                           f"{nanoseconds(clocks.max())} after the capture at {nanoseconds(capture)}, "
+                           f"not a steady clock")
+
+    period = (spanned[-1] - spanned[0]) / (CLOCK_PERIODS * clocks.size)
+    if abs(period / PERIOD - 1) <= NOMINAL_WITHIN:
+        return PERIOD
+    if abs(period / PERIOD - 1) > CARRIER_RANGE:
+        raise MeasureError(f"{wave.path}: clk_code after the capture at {nanoseconds(capture)} gives a carrier "
+                           f"of {1e-6 / period:.2f} MHz, more than {100 * CARRIER_RANGE:.0f} % from "
+                           f"{CARRIER_HZ / 1e6:.2f} MHz")
+    return float(period)
 
 
 def _read_code(wave, capture, level, hold):

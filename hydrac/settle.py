@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from hydrac.rf import SMALL_DB, phasor
-from hydrac.segments import CODE_COLUMNS, PERIOD, describe, find_segments, nanoseconds
+from hydrac.segments import CODE_COLUMNS, describe, find_segments, nanoseconds
 from hydrac.wave import MeasureError, read_wave, run_command, wave_argument
 
 # ----------------------------------------------------------------------------
@@ -55,9 +55,9 @@ FORMATS  = {"db": "+10.4f",  "deg": "+10.3f",  "pct": "10.4f"}
 # ----------------------------------------------------------------------------
 
 def carrier(wave, segment, first, last):
-    start = segment.capture + (first - 1) * PERIOD
-    stop = segment.capture + last * PERIOD
-    return phasor(wave.time, wave["rf"], start, stop)
+    start = segment.capture + (first - 1) * segment.period
+    stop = segment.capture + last * segment.period
+    return phasor(wave.time, wave["rf"], start, stop, segment.period)
 
 
 def deviation(name, value, reference):
@@ -160,7 +160,7 @@ def settle_command(arguments):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    return run_command(lambda: settle_command(arguments))
+    return run_command(lambda: settle_command(arguments), arguments, USAGE)
 
 
 if __name__ == "__main__":

@@ -144,8 +144,11 @@ def take_option(arguments, name, what, usage):
     return value
 
 
-def run_command(action):
+def run_command(action, arguments=(), usage=None):
     """Print the figures that action() returns as name = value lines, or refuse with Error: and exit 1."""
+    if usage and any(argument in ("-h", "--help") for argument in arguments):
+        print(usage)
+        return 0
     try:
         figures = action()
     except MeasureError as error:

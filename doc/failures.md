@@ -107,3 +107,25 @@ Later: the first capture came back alone at 5.32 ns, with the balanced driver, w
 With the model benches and the decoder flow added, `.ci/run` took 223.9 CPU minutes (fresh clone of commit 871b223, /usr/bin/time -v). Every transmitter deck held every code for 12 carrier periods, because the former make settle ran only the turn-on and a sign step, and the turn-on needs 12. The transmitter decks ran 1,656 simulated ns over their 20 runs, and reset lasted 5 ns, with the first capture at 9.93 ns.
 
 Fix: make settle now holds every code step of the benches for 16 periods at the three corners. The sign steps, the axis codes and the turn-off settle within 0.033 dB and 0.18 deg in an 8-period window, so they take 8-period holds. The turn-on to full code, the range step and (0,63) to (63,63) keep 12. Reset is 0.3 ns and the counter starts so that the first capture comes at 5.32 ns. The transmitter decks now run 1,196 ns, and the whole run took 184.1 CPU minutes (CI run of commit 6023177).
+
+## 18. Device bypass moved the carrier against a converged run
+
+The solver settings had been judged against reltol 2e-3, not against a converged run. On the circuits of commit bdef324 at typical, tx_quadrants with the sign-off settings (bypass on, reltol 3e-3, xtrtol 3) and with a converged reference (bypass off, reltol 1e-3, xtrtol 1) moved the segment phasors, normalised to the first segment, by up to -0.119 dB and -0.495 deg, against the rule's 0.05 dB and 0.3 deg. pout_dbm moved by 0.093 dB (7.126 against 7.219 dBm) and quad_error_db from -34.58 to -36.36 dB. The absolute phasors drifted apart along the run, from -0.09 dB and -1.8 deg at the first segment to -0.21 dB and -2.3 deg at the last. In tx_modes the low-range carrier turned by -1.27 deg and leakage_dbc read -60.8 against -73.1 dBc. tx_axes met the rule (0.013 dB and 0.017 deg), while irr_db moved from 43.28 to 44.32 dBc.
+
+One setting at a time was then put back to the reference's on tx_quadrants (signoff/design/solver.toml with -D). With bypass off the phasors stayed within 0.030 dB and 0.165 deg of the reference for 777 CPU s, against 664 s with the sign-off settings and 1,809 s for the reference. reltol 1e-3 alone met the rule too (0.020 dB and 0.069 deg) for 1,112 s, and xtrtol 1 alone did not (0.134 dB and 0.403 deg, 1,068 s). With bypass off, tx_modes' low-range carrier stayed within 0.003 dB and 0.132 deg of the reference (716 CPU s against 698).
+
+Fix: device bypass is off in every configuration (reltol 3e-3 and xtrtol 3 are kept), and `make solver` compares tx_quadrants and tx_axes with the reference.
+
+## 19. Cascode gates from a replica: ripple and slow settling
+
+A replica bias for the cascode gates was built to the plan: a cell cascode at the cell's current density (100 uA in 29 um against 220 uA in 64 um) on 4.4 kohm of res_high_po, fed by a pfet copy, drove the vcasc line through about 2 kohm into 100 pF of MIM. The main diode became seven cell tails under a scaled cascode and switch, so that its drain followed the tails within 15 mV. The cell carried 220 uA within -2.65 to +1.47 % at every corner and crossing, the cascode source sat at 0.366 V at slow_cold and the margin at the trough of the transmitter's own run was 0.31 to 0.52 V. tx_quadrants gave 8.49, 7.87 and 8.70 dBm at typical, slow_cold and fast_hot and 7.49 dBm at slow_cold with iref at 47.5 uA, and 42.9 mW at typical.
+
+The line rippled by 70 to 107 mV peak to peak at four times the carrier, against 10 mV, because the cascodes hand their channel charge over at every pulse edge, and about ten times the capacitance would be needed. The replica's node is a few kohm, so the line settles in hundreds of ns. When a code step changes how many cascodes conduct, their gate charge moves the line, and the carrier drifts across the segment: tx_axes at typical turned by -0.275 deg within the (63,0) window against the 0.3 deg rule, tx_axes refused (0,63) at +0.055 dB before the supply fix of item 20, and tx_quadrants at ff, 85 C and 1.62 V refused (-63,63) at +0.058 dB. array_codes at typical refused code 62 at -0.030 LSB. With the cell and bias of commit f004483, whose cascode gates are on vdd, the same fixture and decoupling let tx_axes turn by at most 0.018 deg within its windows.
+
+Not kept: the cascode gates are on vdd again, with the cell and bias of commit f004483. A replica needs a line of low impedance at DC and at the code rate, which a diode fed from the mirror does not give. The design and its runs are recorded here and in signoff/pending.
+
+## 20. Supply loop with the ground bond wires
+
+Once the fixture returned vss through two 1 nH bond wires, the supply loop held 1.5 nH instead of the 1 nH of the vdd wire, and its resonance with the decoupling fell near the carrier. supply_ac with the vss wires peaked at 7.48 ohm fast and cold (6.44 ohm at typical), against the 6.3 ohm of the row, and the carrier of tx_axes at typical drifted by -0.041 dB within the window of its first segment.
+
+Fix: the damped part of the decoupling grew from 90 pF to 130 pF behind the same 4 ohm, and supply_ac takes the vss wires. The peak is 4.84 to 5.55 ohm at the three corners and both ends of temperature, and tx_axes' windows drift by at most 0.012 dB and 0.018 deg at typical.
