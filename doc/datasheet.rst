@@ -122,7 +122,7 @@ resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 4 Electrical characteristics
 ----------------------------
 
-The table below gives the figures that the sign-off run of commit 6023177
+The table below gives the figures that the sign-off run of commit 28db696
 printed (.ci/run on a fresh clone). The source column says what
 each figure was simulated from: extracted (the clock generator's extracted
 netlist with every other block as its schematic), schematic, model (the
@@ -142,121 +142,141 @@ or layout (the routed decoder).
    * - Output power at full code, balun output (dBm)
      - at least 6
      - extracted
-     - 7.95
-     - 6.69
-     - 8.81
+     - 7.99
+     - 6.73
+     - 8.72
    * - Low-range output power below full range (dB)
      - 10.5 to 13.5
      - extracted
-     - 12.37
-     - 12.37
-     - 12.35
+     - 12.42
+     - 12.39
+     - 12.36
    * - Carrier leakage at code (0,0) (dBc)
      - at most -40
      - extracted
-     - -74.0
-     - -65.6
-     - -78.2
+     - -72.9
+     - -71.8
+     - -73.5
    * - Image rejection, static codes (dBc)
      - at least 30
      - extracted
-     - 45.6
-     - 50.6
-     - 44.9
+     - 46.0
+     - 48.5
+     - 44.5
    * - Image rejection, worst of 8 mismatch samples (dBc)
      - at least 26 (stretch 40)
      - extracted
-     - 41.9
-     -
-     -
+     - 40.4
+     - 
+     - 
    * - Quadrant-code carrier error (dB)
      - at most -20
      - extracted
-     - -36.0
-     - -32.4
-     - -40.8
-   * - Total supply power at full code (mW)
+     - -36.8
+     - -31.7
+     - -42.4
+   * - Supply power of the transistors at full code (mW)
      - at most 50 at typical
      - extracted
-     - 39.35
-     - 30.68
-     - 48.74
+     - 39.54
+     - 30.63
+     - 48.80
+   * - Routed decoder power, typical Liberty (mW)
+     - 
+     - layout
+     - 2.13
+     - 
+     - 
    * - Drain efficiency (%)
      - stretch: at least 30 at typical
      - extracted
-     - 24.0, missed
-     - 23.7
-     - 23.7
+     - 24.2, missed
+     - 23.8
+     - 23.3
+   * - Cascode Vds - Vdsat at the drain trough (V)
+     - at least 0.05 (own row, open)
+     - extracted
+     - 0.073
+     - 0.238
+     - -0.057
    * - Magnitude INL, codes 0 to 63 on the I axis (LSB)
      - at most 2
      - model
-     - 0.782
-     - 0.623
-     - 1.094
+     - 1.000
+     - 0.895
+     - 1.197
    * - Magnitude DNL (LSB)
-     -
+     - 
      - model
+     - 0.052
+     - 0.092
      - 0.051
-     - 0.039
-     - 0.069
    * - Model against transistors, (63,63) carrier (dB)
      - at most 0.5
      - model
-     - 0.256
-     - 0.113
-     - 0.191
-   * - Balun input impedance with the idle core (ohm)
-     -
-     - schematic
-     - 200.5 - j5.2
-     -
-     -
-   * - Balun loss (dB)
-     - at most 1.0 (budget)
-     - schematic
-     - 0.67
-     -
-     -
-   * - Clock generator quadrature error (deg)
+     - 0.055
+     - 0.019
+     - 0.081
+   * - Model against transistors, (63,63) in low range (dB)
+     - at most 0.5 (own row)
+     - model
+     - 0.155
+     - 0.243
+     - 0.166
+   * - Clock generator quadrature error, four sign states (deg)
      - at most 2
      - extracted
-     - 0.139
-     - 0.164
-     - 0.136
+     - 0.149
+     - 0.360
+     - 0.149
+   * - Clock generator quadrature error, worst of 8 mismatch samples (deg)
+     - at most 2
+     - extracted
+     - 1.482
+     - 
+     - 
+   * - Counter start-up from a supply ramp (pin-clock periods)
+     - at most 8
+     - extracted
+     - 4.23
+     - 5.80
+     - 3.95
    * - Decoder testbench, mismatched outputs
      - 0
      - RTL
      - 0
-     -
-     -
+     - 
+     - 
    * - Decoder reset, unknown outputs
      - 0
      - RTL
      - 0
-     -
-     -
+     - 
+     - 
    * - Decoder route and DRC violations
      - 0
      - layout
      - 0
-     -
-     -
+     - 
+     - 
    * - Decoder worst setup and hold slack (ns)
      - at least 0
      - layout
      - 3.092 and 0.139, slow and fast
-     -
+     - 
      -
 
-The balun figures come from make balun (balun_zin at typical), a design run
-on the circuits of commit d917004, and not from the sign-off run. The drain
-efficiency misses its stretch row, which is printed and gates nothing.
+The drain efficiency misses its stretch row, which is printed and gates
+nothing. The cascode margin row is the project's own and stands open in
+signoff/pending, because the cascode gates sit at vdd. irr_db reads 1.73 dB
+lower with the sign-off solver settings than with a converged run at typical
+(make solver).
 
 5 Curves
 --------
 
 The spectrum at full code (63,63) below is from tx_quadrants at typical in
-the sign-off run of commit d917004 (python3 -m hydrac.plot, as make plots
+the sign-off run of commit 28db696 (python3 -m hydrac.plot, as make plots
 runs it). The 3rd and 5th harmonics of the 25 % pulses stand out above the
 even ones.
 
@@ -268,13 +288,11 @@ drawn twenty times their size.
 .. image:: hydrac_constellation.png
 
 Carrier amplitude and INL against code on the I axis, from the model at the
-three corners, are shown below (make model-records, on the tables of the
-model bench in the sign-off run of commit d917004). The carrier per code
-rises slightly with code. The static currents are straight to within
-0.007 LSB, so the bow comes from what only the switching shows (the drain
-swing and the tails' kick on their own vbias). The two were not separated by
-a run. A single-sideband tone of 60 codes through the same model puts its
-image at -45.3 to -47.0 dBc and its worst spur at -39.0 to -42.8 dBc.
+three corners, are shown below (python3 -m hydrac.records on the tables of
+the model bench in the sign-off run of commit 28db696, as make model-records
+runs it). The carrier per code rises with code, because each path's tails
+kick their own vbias in proportion to the path's code, while the static
+currents are straight to 0.0000 LSB. The Q axis has its own table, and its INL is 1.01, 0.67, 1.11 LSB at typical, slow_cold and fast_hot. The worst distance of the whole 127 x 127 constellation from the grid of its corners is 3.88, 2.08, 6.93 % of full scale, and a single-sideband tone of 60 codes through the same model puts its image at -45.7, -44.0, -44.1 dBc and its worst spur at -36.7, -40.2, -34.4 dBc.
 
 .. image:: hydrac_model_transfer.png
 
@@ -287,7 +305,7 @@ The clock generator layout (make layout-png) measures 55.9 um by 46.4 um.
 
 The harmonics at the balun output at full code (63,63) and typical are listed
 below (python3 -m hydrac.harmonics on the tx_quadrants waveform of the
-sign-off run of commit d917004).
+sign-off run of commit 28db696).
 
 .. list-table::
    :header-rows: 1
@@ -299,27 +317,24 @@ sign-off run of commit d917004).
      - Relative (dBc)
    * - 1 (carrier)
      - 433.92
-     - 7.99
+     - 8.01
      - 0
    * - 2
      - 867.84
-     - -48.5
-     - -56.5
+     - -50.8
+     - -58.8
    * - 3
      - 1301.76
-     - -10.9
-     - -18.9
+     - -10.4
+     - -18.5
    * - 4
      - 1735.68
-     - -46.2
-     - -54.1
+     - -55.5
+     - -63.5
    * - 5
      - 2169.60
-     - -20.7
-     - -28.6
-
-The 4th harmonic falls on the pin clock and moves from -49.1 to -36.7 dBm
-over the four quadrant codes, which points to clock feedthrough.
+     - -22.5
+     - -30.5
 
 The two drains are driven half a period apart, so the even harmonics largely
 cancel in the differential output, while the odd ones pass the balun's tuning.
@@ -330,11 +345,11 @@ spurious emissions to -36 dBm up to 1 GHz (-54 dBm in the broadcast bands
 47 to 74, 87.5 to 118, 174 to 230 and 470 to 790 MHz) and -30 dBm above
 1 GHz. These limits were taken from secondary sources that cite the
 standard, and must be checked against the edition that applies. With 6 dB of
-margin, the filter must attenuate the 3rd harmonic by at least 25 dB and the
-5th by at least 16 dB. A fifth-order low-pass with a cutoff near 550 MHz
+margin, the filter must attenuate the 3rd harmonic by at least 26 dB and the
+5th by at least 14 dB. A fifth-order low-pass with a cutoff near 550 MHz
 does this (about 43 dB at 1.30 GHz and 67 dB at 2.17 GHz, a hand calculation
-with ideal parts), and its loss at 433.92 MHz must stay below 0.6 dB for the
-slow_cold output (6.69 dBm in the sign-off run of commit 6023177) to remain
+with ideal parts), and its loss at 433.92 MHz must stay below 0.7 dB for the
+slow_cold output (6.73 dBm in the sign-off run of commit 28db696) to remain
 above +6 dBm after it.
 
 7 Noise
@@ -343,7 +358,8 @@ above +6 dBm after it.
 ngspice has no periodic noise analysis, so the figures below are an estimate
 from .noise at one static operating point that stands for the on-quarter of a
 full-code cell, not a measurement (make noise, tx_noise at typical, the
-circuits of commit d917004).
+circuits of commit d917004). It was not run again on the circuits of
+commit 28db696, whose fixture, decoupling and vbias strap differ.
 
 .. list-table::
    :header-rows: 1
@@ -369,12 +385,14 @@ which holds for noise that is white over the harmonics of the switching.
 ---------
 
 The decoder is synthesized, placed and routed by the kit's stock OpenROAD flow
-on sky130_fd_sc_hd (make decoder-flow on the files of commit d917004, whose
-figures the sign-off run repeats), with the clock at 108.48 MHz, the
-corners ss_n40C_1v60 and ff_100C_1v95, and a 5 % derate. Its testbench
-(make decoder-tb) drives every pair of I and Q codes in both ranges, checks
-the thermometer bits, signs and range against the model's own decode, and
-resets the decoder with unknown inputs.
+on sky130_fd_sc_hd (decoder_flow in the sign-off run of commit 28db696), with
+the clock at 108.48 MHz, the corners ss_n40C_1v60 and ff_100C_1v95, and a
+5 % derate. Its power comes from OpenSTA on the routed database at the
+typical Liberty view tt_025C_1v80, with every code bit toggling at half the
+clk_code edges and reset and range held. Its testbench (make decoder-tb)
+drives every pair of I and Q codes in both ranges, checks the thermometer
+bits, signs and range against the model's own decode, and resets the decoder
+with unknown inputs.
 
 .. list-table::
    :header-rows: 1
@@ -384,18 +402,19 @@ resets the decoder with unknown inputs.
      - slow (ss_n40C_1v60)
      - fast (ff_100C_1v95)
    * - Worst setup slack, 5 % derate (ns)
-     - 3.092
-     - 5.018
+     - 3.0920
+     - 5.0178
    * - Worst hold slack, 5 % derate (ns)
-     - 0.351
-     - 0.139
+     - 0.3514
+     - 0.1392
    * - Route DRC, antenna and unrouted nets
      - 0
      -
+   * - Power at tt_025C_1v80 (mW)
+     - 2.13
+     -
 
-The routed decoder holds 649 instances, 129 of them flip-flops, on a core of
-10,840 um2. The testbench reads no mismatched output and no unknown output
-after reset.
+The testbench reads no mismatched output and no unknown output after reset.
 
 9 What is not measured
 ----------------------
@@ -410,8 +429,12 @@ The following are not measured by any run of this project.
 - Harmonics above the 5th are not simulated.
 - The noise of iref comes from the chip's bias block and is not included.
   The close-in amplitude noise is almost all from the bias path.
-- The model carries no leakage and takes the design's range ratio of one in
-  four, because its benches hold neither a zero nor a low-range code.
-  tx_modes measures both on the transistors.
-- ESD, the package and the board are not simulated beyond the 1 nH bond wire
-  and the pad capacitance.
+- The model carries no leakage, because a -65.6 dBc leak moves full code by
+  at most 0.005 dB. tx_modes measures the leak on the transistors.
+- ESD, the package and the board are not simulated beyond the bond wires
+  (1 nH on vdd, two of 1 nH on vss, 1 nH on each drain) and the pad
+  capacitance.
+- The balun's input impedance and loss were measured on the circuits of
+  commit d917004 and not again.
+- The cascode gates sit on vdd, so the cascode's margin at the drain trough
+  and the cell current follow the corner (section 4).

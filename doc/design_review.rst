@@ -346,7 +346,9 @@ that covers it.
        on tx_quadrants (0.030 dB and 0.165 deg) for about 17 % more CPU
        time, and tx_modes (0.003 dB and 0.132 deg). reltol 1e-3 alone also
        met it, for 67 % more.
-     - ``make solver``; doc/failures.md item 18.
+     - ``make solver``: on the circuits of commit 28db696, within 0.047 dB
+       and 0.191 deg (tx_quadrants) and 0.034 dB and 0.106 deg (tx_axes),
+       irr_db 1.73 dB lower than the reference; doc/failures.md item 18.
    * - N2
      - The carrier DFT integrated by trapezoids on the simulator's steps,
        up to 0.18 dB off near 50 dBc of image rejection, and its kernel was

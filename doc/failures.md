@@ -114,7 +114,7 @@ The solver settings had been judged against reltol 2e-3, not against a converged
 
 One setting at a time was then put back to the reference's on tx_quadrants (signoff/design/solver.toml with -D). With bypass off the phasors stayed within 0.030 dB and 0.165 deg of the reference for 777 CPU s, against 664 s with the sign-off settings and 1,809 s for the reference. reltol 1e-3 alone met the rule too (0.020 dB and 0.069 deg) for 1,112 s, and xtrtol 1 alone did not (0.134 dB and 0.403 deg, 1,068 s). With bypass off, tx_modes' low-range carrier stayed within 0.003 dB and 0.132 deg of the reference (716 CPU s against 698).
 
-Fix: device bypass is off in every configuration (reltol 3e-3 and xtrtol 3 are kept), and `make solver` compares tx_quadrants and tx_axes with the reference.
+Fix: device bypass is off in every configuration (reltol 3e-3 and xtrtol 3 are kept), and `make solver` compares tx_quadrants and tx_axes with the reference. On the circuits of commit 28db696 the sign-off settings keep the phasors within 0.047 dB and 0.191 deg (tx_quadrants) and 0.034 dB and 0.106 deg (tx_axes) of the reference, and pout_dbm within 0.001 dB, while irr_db reads 46.01 against 47.74 dBc.
 
 ## 19. Cascode gates from a replica: ripple and slow settling
 
