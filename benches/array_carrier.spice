@@ -10,9 +10,21 @@
 .include array_fixture.spice
 
 * ----------------------------------------------------------------------------
+* Arrays
+* ----------------------------------------------------------------------------
+xarr_i drain_p drain_n lo_ip lo_in range vbias_i
++ gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0
++ gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1
++ gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2
++ gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3
++ vdd vss hydrac_array
+xidle_q drain_p drain_n range vbias_q vdd vss idle_array
+
+* ----------------------------------------------------------------------------
 * Holds and range
 * ----------------------------------------------------------------------------
-* Four holds in full range, the first of 12 periods and the others of 8.
+* Four holds in full range, the first of 20 periods (8 with every cell off)
+* and the others of 8.
 * The staircase on node step counts the holds, so that the measurement
 * finds them in the waveform itself.
 .param t_stop = {t_first+3*t_hold}

@@ -11,11 +11,22 @@
 .include array_fixture.spice
 
 * ----------------------------------------------------------------------------
+* Arrays
+* ----------------------------------------------------------------------------
+xarr_q drain_p drain_n lo_qp lo_qn range vbias_q
++ gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0
++ gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1
++ gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2
++ gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3
++ vdd vss hydrac_array
+xidle_i drain_p drain_n range vbias_i vdd vss idle_array
+
+* ----------------------------------------------------------------------------
 * Holds and range
 * ----------------------------------------------------------------------------
-* Four holds in full range, the first of 12 periods and the others of 8,
-* then code 63 in low range for 12, because the range step settles more
-* slowly than a code step.
+* Four holds in full range, the first of 20 periods (8 with every cell off)
+* and the others of 8, then code 63 in low range for 12, because the range
+* step settles more slowly than a code step.
 .param low_hold = 12
 .param t_low    = {t_first+3*t_hold}
 .param t_stop   = {t_low+low_hold*t_carrier}

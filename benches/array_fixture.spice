@@ -2,9 +2,9 @@
 * array_fixture.spice  one array driving the balun from ideal pulses
 * ============================================================================
 * Included first by array_carrier and array_carrier_q, which set drive_i
-* and drive_q (1 for the path that runs, 0 for the idle one), the range
-* and the hold staircase. The idle array sits on the same drains, so that
-* the drains see their full load.
+* and drive_q (1 for the path that runs, 0 for the idle one), place the
+* running array and the idle path's equivalent on the drains, and set the
+* range and the hold staircase.
 
 .include ../circuits/hydrac_top.spice
 .include ../circuits/hydrac_array.spice
@@ -94,22 +94,31 @@ xgq2    gq2     enable_group level={drive_q} first=2
 xgq3    gq3     enable_group level={drive_q} first=3
 
 * ----------------------------------------------------------------------------
-* Bias, arrays, drain lines and decoupling
+* Idle path
+* ----------------------------------------------------------------------------
+* The idle path's 63 cells are off and static: switch gates low, tails
+* carrying nothing. They load the drains and their own vbias line, and
+* nothing on them moves, so here they are one cell with every device 63
+* times as wide, finger for finger, which keeps each finger in its model
+* bin. Only the drain-side devices are kept, with the switch gates on vss
+* as the off cell's gating holds them. This removes about 1,450 static
+* transistors from each array deck. tests/test_array_fixture.py compares
+* the devices with 63 copies of hydrac_cell's.
+.subckt idle_array outp outn range vbias vdd vss
+XMSP csp vss tail vss sky130_fd_pr__nfet_01v8 w=252 l=0.15 nf=63 ad=73.08 as=73.08 pd=540.54 ps=540.54
+XMSN csn vss tail vss sky130_fd_pr__nfet_01v8 w=252 l=0.15 nf=63 ad=73.08 as=73.08 pd=540.54 ps=540.54
+XMCP outp vdd csp vss sky130_fd_pr__nfet_g5v0d10v5 w=2016 l=0.6 nf=252 ad=604.8 as=907.2 pd=2217.6 ps=3326.4
+XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=2016 l=0.6 nf=252 ad=604.8 as=907.2 pd=2217.6 ps=3326.4
+XMT0 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=315 l=0.35 nf=63 ad=91.35 as=91.35 pd=666.54 ps=666.54
+XMT1 f1 vbias vss vss sky130_fd_pr__nfet_01v8 w=945 l=0.35 nf=189 ad=274.05 as=274.05 pd=739.62 ps=739.62
+XMR1 tail range f1 vss sky130_fd_pr__nfet_01v8 w=283.5 l=0.15 nf=189 ad=82.53 as=82.53 pd=380.52 ps=380.52
+.ends idle_array
+
+* ----------------------------------------------------------------------------
+* Bias, drain lines and decoupling
 * ----------------------------------------------------------------------------
 xbias iref vbias_i vbias_q vdd vss hydrac_bias
 
-xarr_i drain_p drain_n lo_ip lo_in range vbias_i
-+ gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0
-+ gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1
-+ gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2
-+ gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3
-+ vdd vss hydrac_array
-xarr_q drain_p drain_n lo_qp lo_qn range vbias_q
-+ gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0
-+ gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1
-+ gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2
-+ gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3
-+ vdd vss hydrac_array
 
 rdp drain_p out_p 1
 rdn drain_n out_n 1

@@ -129,3 +129,9 @@ Not kept: the cascode gates are on vdd again, with the cell and bias of commit f
 Once the fixture returned vss through two 1 nH bond wires, the supply loop held 1.5 nH instead of the 1 nH of the vdd wire, and its resonance with the decoupling fell near the carrier. supply_ac with the vss wires peaked at 7.48 ohm fast and cold (6.44 ohm at typical), against the 6.3 ohm of the row, and the carrier of tx_axes at typical drifted by -0.041 dB within the window of its first segment.
 
 Fix: the damped part of the decoupling grew from 90 pF to 130 pF behind the same 4 ohm, and supply_ac takes the vss wires. The peak is 4.84 to 5.55 ohm at the three corners and both ends of temperature, and tx_axes' windows drift by at most 0.012 dB and 0.018 deg at typical.
+
+## 21. Thermometer fault refused by the settling rule at code 16
+
+The planted thermometer fault on the INL row reruns model_inl at every corner. In the CI run of commit 28db696 it gave no value at slow_cold, because array_carrier's first hold (code 16) moved by +0.416 deg from the first to the last two periods of its window against the 0.3 deg of the settling rule, so the fault was not counted as caught and the faults check failed. The fault does not touch the cells of code 16, and the clean run at the same corner read -0.28 deg on the same hold. Period by period, the carrier of code 16 jumped by 0.2 to 0.4 deg between single periods after its settling tail had ended, in both runs. That is about 1 mV of solver noise on the 0.13 V carrier of code 16. The idle path of the array decks was a whole second array, about 1,450 static transistors, which with device bypass off took half of each deck's CPU time.
+
+Fix: the idle path is one cell 63 times as wide, finger for finger, with only the devices on the drain side (idle_array in benches/array_fixture.spice, compared with the cell by tests/test_array_fixture.py). At slow_cold array_carrier takes 162 CPU s against 443 s and model_inl 251 CPU s against 535 s, and code 16 settles within 0.01 deg in its window. The clean model_inl reads 0.991 LSB and the planted fault 7.70 LSB there. Against the whole idle array, the merged one moves the I table by at most 0.024 dB and 0.35 deg at typical, both at the sign-off settings. reltol 1e-3 moves the same entries by up to 0.10 dB and 0.6 deg at slow_cold.
