@@ -12,13 +12,13 @@
 * ----------------------------------------------------------------------------
 * Arrays
 * ----------------------------------------------------------------------------
-xarr_i drain_p drain_n lo_ip lo_in range vbias_i
+xarr_i drain_p drain_n lo_ip lo_in range vbias_i vcasc
 + gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0 gi0
 + gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1 gi1
 + gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2 gi2
 + gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3 gi3
 + vdd vss hydrac_array
-xidle_q drain_p drain_n range vbias_q vdd vss idle_array
+xidle_q drain_p drain_n range vbias_q vcasc vdd vss idle_array
 
 * ----------------------------------------------------------------------------
 * Holds and range

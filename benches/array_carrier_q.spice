@@ -13,13 +13,13 @@
 * ----------------------------------------------------------------------------
 * Arrays
 * ----------------------------------------------------------------------------
-xarr_q drain_p drain_n lo_qp lo_qn range vbias_q
+xarr_q drain_p drain_n lo_qp lo_qn range vbias_q vcasc
 + gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0 gq0
 + gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1 gq1
 + gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2 gq2
 + gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3 gq3
 + vdd vss hydrac_array
-xidle_i drain_p drain_n range vbias_i vdd vss idle_array
+xidle_i drain_p drain_n range vbias_i vcasc vdd vss idle_array
 
 * ----------------------------------------------------------------------------
 * Holds and range

@@ -104,11 +104,11 @@ xgq3    gq3     enable_group level={drive_q} first=3
 * as the off cell's gating holds them. This removes about 1,450 static
 * transistors from each array deck. tests/test_array_fixture.py compares
 * the devices with 63 copies of hydrac_cell's.
-.subckt idle_array outp outn range vbias vdd vss
+.subckt idle_array outp outn range vbias vcasc vdd vss
 XMSP csp vss tail vss sky130_fd_pr__nfet_01v8 w=252 l=0.15 nf=63 ad=73.08 as=73.08 pd=540.54 ps=540.54
 XMSN csn vss tail vss sky130_fd_pr__nfet_01v8 w=252 l=0.15 nf=63 ad=73.08 as=73.08 pd=540.54 ps=540.54
-XMCP outp vdd csp vss sky130_fd_pr__nfet_g5v0d10v5 w=2016 l=0.6 nf=252 ad=604.8 as=907.2 pd=2217.6 ps=3326.4
-XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=2016 l=0.6 nf=252 ad=604.8 as=907.2 pd=2217.6 ps=3326.4
+XMCP outp vcasc csp vss sky130_fd_pr__nfet_g5v0d10v5 w=2016 l=0.6 nf=252 ad=604.8 as=907.2 pd=2217.6 ps=3326.4
+XMCN outn vcasc csn vss sky130_fd_pr__nfet_g5v0d10v5 w=2016 l=0.6 nf=252 ad=604.8 as=907.2 pd=2217.6 ps=3326.4
 XMT0 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=315 l=0.35 nf=63 ad=91.35 as=91.35 pd=666.54 ps=666.54
 XMT1 f1 vbias vss vss sky130_fd_pr__nfet_01v8 w=945 l=0.35 nf=189 ad=274.05 as=274.05 pd=739.62 ps=739.62
 XMR1 tail range f1 vss sky130_fd_pr__nfet_01v8 w=283.5 l=0.15 nf=189 ad=82.53 as=82.53 pd=380.52 ps=380.52
@@ -117,7 +117,7 @@ XMR1 tail range f1 vss sky130_fd_pr__nfet_01v8 w=283.5 l=0.15 nf=189 ad=82.53 as
 * ----------------------------------------------------------------------------
 * Bias, drain lines and decoupling
 * ----------------------------------------------------------------------------
-xbias iref vbias_i vbias_q vdd vss hydrac_bias
+xbias iref vbias_i vbias_q vcasc vdd vss hydrac_bias
 
 
 rdp drain_p out_p 1

@@ -17,8 +17,8 @@ iiref vdd  irefs {iref_ua*1u}
 riref vdd  irefs 1meg
 viref irefs iref 0
 
-xbias iref vbias_i vbias_q vdd 0 hydrac_bias
-xdut  pat pap vdd 0 vdd vdd vbias_i vdd 0 hydrac_cell
+xbias iref vbias_i vbias_q vcasc vdd 0 hydrac_bias
+xdut  pat pap vdd 0 vdd vdd vbias_i vcasc vdd 0 hydrac_cell
 
 .control
 op
@@ -27,7 +27,7 @@ let iref_in_ua     = i(viref)*1e6
 let cell_error_pct = 100*(cell_ua/(4*iref_in_ua) - 1)
 let casc_source_v  = v(xdut.csp)
 let tail_drain_v   = v(xdut.tail)
-let diode_drain_v  = v(xbias.xd)
+let diode_drain_v  = v(xbias.dt1)
 let casc_vds_v     = v(pat) - v(xdut.csp)
 let casc_margin_v  = casc_vds_v - @m.xdut.xmcp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 print cell_ua iref_in_ua cell_error_pct casc_source_v tail_drain_v diode_drain_v casc_vds_v casc_margin_v

@@ -37,19 +37,19 @@ vvpa  ct    0    {vdd_pa}
 iiref vdd   iref 50u
 riref vdd   iref 1meg noisy=0
 
-xbias iref vbias_i vbias_q vdd 0 hydrac_bias
+xbias iref vbias_i vbias_q vcasc vdd 0 hydrac_bias
 
 * ----------------------------------------------------------------------------
 * I array on towards drain p, Q array idle
 * ----------------------------------------------------------------------------
-xarr_i drain_p drain_n vdd 0 vdd vbias_i
+xarr_i drain_p drain_n vdd 0 vdd vbias_i vcasc
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd 0 hydrac_array
 
-xarr_q drain_p drain_n 0 0 vdd vbias_q
+xarr_q drain_p drain_n 0 0 vdd vbias_q vcasc
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

@@ -24,7 +24,7 @@ set wr_vecnames
 save rf vdd_src vdd out_p out_n vpa_src ct clk_code rst_n range_full vvdd#branch vvpa#branch
 + code_i6 code_i5 code_i4 code_i3 code_i2 code_i1 code_i0
 + code_q6 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
-+ xtop.drain_p xtop.xarr_i.xc62.csp
++ xtop.drain_p xtop.xarr_i.xc62.csp xtop.vcasc xtop.xarr_i.vc5
 + @m.xtop.xarr_i.xc62.xmcp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 + @m.xtop.xarr_i.xc62.xmcp.msky130_fd_pr__nfet_g5v0d10v5[id]
 run
@@ -44,9 +44,9 @@ let cq3 = v(code_q3)
 let cq2 = v(code_q2)
 let cq1 = v(code_q1)
 let cq0 = v(code_q0)
-* The cascode gates sit on the core's vdd, so both gate columns read it.
-let vcasc = v(vdd)
-let casc_gate = v(vdd)
+* vcasc at the bias, casc_gate at the far end of the I array's line
+let vcasc = v(xtop.vcasc)
+let casc_gate = v(xtop.xarr_i.vc5)
 let casc_drain = v(xtop.drain_p)
 let casc_source = v(xtop.xarr_i.xc62.csp)
 let casc_vdsat = @m.xtop.xarr_i.xc62.xmcp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]

@@ -6,7 +6,7 @@
 * each of the first four and 11 on the last. Enable and range lines are
 * lumped.
 
-.subckt hydrac_array outp outn lo_p lo_n range_in vbias
+.subckt hydrac_array outp outn lo_p lo_n range_in vbias vcasc
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47
@@ -54,6 +54,20 @@ rwb4 vb3 vb4 1.6
 cwb4 vb4 vss 26f
 rwb5 vb4 vb5 1.6
 cwb5 vb5 vss 26f
+
+* ----------------------------------------------------------------------------
+* vcasc line, a strap as wide as the vbias line
+* ----------------------------------------------------------------------------
+rwc1 vcasc vc1 1.6
+cwc1 vc1 vss 26f
+rwc2 vc1 vc2 1.6
+cwc2 vc2 vss 26f
+rwc3 vc2 vc3 1.6
+cwc3 vc3 vss 26f
+rwc4 vc3 vc4 1.6
+cwc4 vc4 vss 26f
+rwc5 vc4 vc5 1.6
+cwc5 vc5 vss 26f
 
 * ----------------------------------------------------------------------------
 * Range buffer tree, 189 range gates
@@ -206,68 +220,68 @@ cwe62 enb62 vss 65f
 * ----------------------------------------------------------------------------
 * Unit cells, one instance each for their own mismatch
 * ----------------------------------------------------------------------------
-xc0 outp outn lp1 ln1 enb0 range0 vb1 vdd vss hydrac_cell
-xc1 outp outn lp1 ln1 enb1 range0 vb1 vdd vss hydrac_cell
-xc2 outp outn lp1 ln1 enb2 range0 vb1 vdd vss hydrac_cell
-xc3 outp outn lp1 ln1 enb3 range0 vb1 vdd vss hydrac_cell
-xc4 outp outn lp1 ln1 enb4 range0 vb1 vdd vss hydrac_cell
-xc5 outp outn lp1 ln1 enb5 range0 vb1 vdd vss hydrac_cell
-xc6 outp outn lp1 ln1 enb6 range0 vb1 vdd vss hydrac_cell
-xc7 outp outn lp1 ln1 enb7 range0 vb1 vdd vss hydrac_cell
-xc8 outp outn lp1 ln1 enb8 range0 vb1 vdd vss hydrac_cell
-xc9 outp outn lp1 ln1 enb9 range0 vb1 vdd vss hydrac_cell
-xc10 outp outn lp1 ln1 enb10 range0 vb1 vdd vss hydrac_cell
-xc11 outp outn lp1 ln1 enb11 range0 vb1 vdd vss hydrac_cell
-xc12 outp outn lp1 ln1 enb12 range0 vb1 vdd vss hydrac_cell
-xc13 outp outn lp2 ln2 enb13 range0 vb2 vdd vss hydrac_cell
-xc14 outp outn lp2 ln2 enb14 range0 vb2 vdd vss hydrac_cell
-xc15 outp outn lp2 ln2 enb15 range0 vb2 vdd vss hydrac_cell
-xc16 outp outn lp2 ln2 enb16 range1 vb2 vdd vss hydrac_cell
-xc17 outp outn lp2 ln2 enb17 range1 vb2 vdd vss hydrac_cell
-xc18 outp outn lp2 ln2 enb18 range1 vb2 vdd vss hydrac_cell
-xc19 outp outn lp2 ln2 enb19 range1 vb2 vdd vss hydrac_cell
-xc20 outp outn lp2 ln2 enb20 range1 vb2 vdd vss hydrac_cell
-xc21 outp outn lp2 ln2 enb21 range1 vb2 vdd vss hydrac_cell
-xc22 outp outn lp2 ln2 enb22 range1 vb2 vdd vss hydrac_cell
-xc23 outp outn lp2 ln2 enb23 range1 vb2 vdd vss hydrac_cell
-xc24 outp outn lp2 ln2 enb24 range1 vb2 vdd vss hydrac_cell
-xc25 outp outn lp2 ln2 enb25 range1 vb2 vdd vss hydrac_cell
-xc26 outp outn lp3 ln3 enb26 range1 vb3 vdd vss hydrac_cell
-xc27 outp outn lp3 ln3 enb27 range1 vb3 vdd vss hydrac_cell
-xc28 outp outn lp3 ln3 enb28 range1 vb3 vdd vss hydrac_cell
-xc29 outp outn lp3 ln3 enb29 range1 vb3 vdd vss hydrac_cell
-xc30 outp outn lp3 ln3 enb30 range1 vb3 vdd vss hydrac_cell
-xc31 outp outn lp3 ln3 enb31 range1 vb3 vdd vss hydrac_cell
-xc32 outp outn lp3 ln3 enb32 range2 vb3 vdd vss hydrac_cell
-xc33 outp outn lp3 ln3 enb33 range2 vb3 vdd vss hydrac_cell
-xc34 outp outn lp3 ln3 enb34 range2 vb3 vdd vss hydrac_cell
-xc35 outp outn lp3 ln3 enb35 range2 vb3 vdd vss hydrac_cell
-xc36 outp outn lp3 ln3 enb36 range2 vb3 vdd vss hydrac_cell
-xc37 outp outn lp3 ln3 enb37 range2 vb3 vdd vss hydrac_cell
-xc38 outp outn lp3 ln3 enb38 range2 vb3 vdd vss hydrac_cell
-xc39 outp outn lp4 ln4 enb39 range2 vb4 vdd vss hydrac_cell
-xc40 outp outn lp4 ln4 enb40 range2 vb4 vdd vss hydrac_cell
-xc41 outp outn lp4 ln4 enb41 range2 vb4 vdd vss hydrac_cell
-xc42 outp outn lp4 ln4 enb42 range2 vb4 vdd vss hydrac_cell
-xc43 outp outn lp4 ln4 enb43 range2 vb4 vdd vss hydrac_cell
-xc44 outp outn lp4 ln4 enb44 range2 vb4 vdd vss hydrac_cell
-xc45 outp outn lp4 ln4 enb45 range2 vb4 vdd vss hydrac_cell
-xc46 outp outn lp4 ln4 enb46 range2 vb4 vdd vss hydrac_cell
-xc47 outp outn lp4 ln4 enb47 range2 vb4 vdd vss hydrac_cell
-xc48 outp outn lp4 ln4 enb48 range3 vb4 vdd vss hydrac_cell
-xc49 outp outn lp4 ln4 enb49 range3 vb4 vdd vss hydrac_cell
-xc50 outp outn lp4 ln4 enb50 range3 vb4 vdd vss hydrac_cell
-xc51 outp outn lp4 ln4 enb51 range3 vb4 vdd vss hydrac_cell
-xc52 outp outn lp5 ln5 enb52 range3 vb5 vdd vss hydrac_cell
-xc53 outp outn lp5 ln5 enb53 range3 vb5 vdd vss hydrac_cell
-xc54 outp outn lp5 ln5 enb54 range3 vb5 vdd vss hydrac_cell
-xc55 outp outn lp5 ln5 enb55 range3 vb5 vdd vss hydrac_cell
-xc56 outp outn lp5 ln5 enb56 range3 vb5 vdd vss hydrac_cell
-xc57 outp outn lp5 ln5 enb57 range3 vb5 vdd vss hydrac_cell
-xc58 outp outn lp5 ln5 enb58 range3 vb5 vdd vss hydrac_cell
-xc59 outp outn lp5 ln5 enb59 range3 vb5 vdd vss hydrac_cell
-xc60 outp outn lp5 ln5 enb60 range3 vb5 vdd vss hydrac_cell
-xc61 outp outn lp5 ln5 enb61 range3 vb5 vdd vss hydrac_cell
-xc62 outp outn lp5 ln5 enb62 range3 vb5 vdd vss hydrac_cell
+xc0 outp outn lp1 ln1 enb0 range0 vb1 vc1 vdd vss hydrac_cell
+xc1 outp outn lp1 ln1 enb1 range0 vb1 vc1 vdd vss hydrac_cell
+xc2 outp outn lp1 ln1 enb2 range0 vb1 vc1 vdd vss hydrac_cell
+xc3 outp outn lp1 ln1 enb3 range0 vb1 vc1 vdd vss hydrac_cell
+xc4 outp outn lp1 ln1 enb4 range0 vb1 vc1 vdd vss hydrac_cell
+xc5 outp outn lp1 ln1 enb5 range0 vb1 vc1 vdd vss hydrac_cell
+xc6 outp outn lp1 ln1 enb6 range0 vb1 vc1 vdd vss hydrac_cell
+xc7 outp outn lp1 ln1 enb7 range0 vb1 vc1 vdd vss hydrac_cell
+xc8 outp outn lp1 ln1 enb8 range0 vb1 vc1 vdd vss hydrac_cell
+xc9 outp outn lp1 ln1 enb9 range0 vb1 vc1 vdd vss hydrac_cell
+xc10 outp outn lp1 ln1 enb10 range0 vb1 vc1 vdd vss hydrac_cell
+xc11 outp outn lp1 ln1 enb11 range0 vb1 vc1 vdd vss hydrac_cell
+xc12 outp outn lp1 ln1 enb12 range0 vb1 vc1 vdd vss hydrac_cell
+xc13 outp outn lp2 ln2 enb13 range0 vb2 vc2 vdd vss hydrac_cell
+xc14 outp outn lp2 ln2 enb14 range0 vb2 vc2 vdd vss hydrac_cell
+xc15 outp outn lp2 ln2 enb15 range0 vb2 vc2 vdd vss hydrac_cell
+xc16 outp outn lp2 ln2 enb16 range1 vb2 vc2 vdd vss hydrac_cell
+xc17 outp outn lp2 ln2 enb17 range1 vb2 vc2 vdd vss hydrac_cell
+xc18 outp outn lp2 ln2 enb18 range1 vb2 vc2 vdd vss hydrac_cell
+xc19 outp outn lp2 ln2 enb19 range1 vb2 vc2 vdd vss hydrac_cell
+xc20 outp outn lp2 ln2 enb20 range1 vb2 vc2 vdd vss hydrac_cell
+xc21 outp outn lp2 ln2 enb21 range1 vb2 vc2 vdd vss hydrac_cell
+xc22 outp outn lp2 ln2 enb22 range1 vb2 vc2 vdd vss hydrac_cell
+xc23 outp outn lp2 ln2 enb23 range1 vb2 vc2 vdd vss hydrac_cell
+xc24 outp outn lp2 ln2 enb24 range1 vb2 vc2 vdd vss hydrac_cell
+xc25 outp outn lp2 ln2 enb25 range1 vb2 vc2 vdd vss hydrac_cell
+xc26 outp outn lp3 ln3 enb26 range1 vb3 vc3 vdd vss hydrac_cell
+xc27 outp outn lp3 ln3 enb27 range1 vb3 vc3 vdd vss hydrac_cell
+xc28 outp outn lp3 ln3 enb28 range1 vb3 vc3 vdd vss hydrac_cell
+xc29 outp outn lp3 ln3 enb29 range1 vb3 vc3 vdd vss hydrac_cell
+xc30 outp outn lp3 ln3 enb30 range1 vb3 vc3 vdd vss hydrac_cell
+xc31 outp outn lp3 ln3 enb31 range1 vb3 vc3 vdd vss hydrac_cell
+xc32 outp outn lp3 ln3 enb32 range2 vb3 vc3 vdd vss hydrac_cell
+xc33 outp outn lp3 ln3 enb33 range2 vb3 vc3 vdd vss hydrac_cell
+xc34 outp outn lp3 ln3 enb34 range2 vb3 vc3 vdd vss hydrac_cell
+xc35 outp outn lp3 ln3 enb35 range2 vb3 vc3 vdd vss hydrac_cell
+xc36 outp outn lp3 ln3 enb36 range2 vb3 vc3 vdd vss hydrac_cell
+xc37 outp outn lp3 ln3 enb37 range2 vb3 vc3 vdd vss hydrac_cell
+xc38 outp outn lp3 ln3 enb38 range2 vb3 vc3 vdd vss hydrac_cell
+xc39 outp outn lp4 ln4 enb39 range2 vb4 vc4 vdd vss hydrac_cell
+xc40 outp outn lp4 ln4 enb40 range2 vb4 vc4 vdd vss hydrac_cell
+xc41 outp outn lp4 ln4 enb41 range2 vb4 vc4 vdd vss hydrac_cell
+xc42 outp outn lp4 ln4 enb42 range2 vb4 vc4 vdd vss hydrac_cell
+xc43 outp outn lp4 ln4 enb43 range2 vb4 vc4 vdd vss hydrac_cell
+xc44 outp outn lp4 ln4 enb44 range2 vb4 vc4 vdd vss hydrac_cell
+xc45 outp outn lp4 ln4 enb45 range2 vb4 vc4 vdd vss hydrac_cell
+xc46 outp outn lp4 ln4 enb46 range2 vb4 vc4 vdd vss hydrac_cell
+xc47 outp outn lp4 ln4 enb47 range2 vb4 vc4 vdd vss hydrac_cell
+xc48 outp outn lp4 ln4 enb48 range3 vb4 vc4 vdd vss hydrac_cell
+xc49 outp outn lp4 ln4 enb49 range3 vb4 vc4 vdd vss hydrac_cell
+xc50 outp outn lp4 ln4 enb50 range3 vb4 vc4 vdd vss hydrac_cell
+xc51 outp outn lp4 ln4 enb51 range3 vb4 vc4 vdd vss hydrac_cell
+xc52 outp outn lp5 ln5 enb52 range3 vb5 vc5 vdd vss hydrac_cell
+xc53 outp outn lp5 ln5 enb53 range3 vb5 vc5 vdd vss hydrac_cell
+xc54 outp outn lp5 ln5 enb54 range3 vb5 vc5 vdd vss hydrac_cell
+xc55 outp outn lp5 ln5 enb55 range3 vb5 vc5 vdd vss hydrac_cell
+xc56 outp outn lp5 ln5 enb56 range3 vb5 vc5 vdd vss hydrac_cell
+xc57 outp outn lp5 ln5 enb57 range3 vb5 vc5 vdd vss hydrac_cell
+xc58 outp outn lp5 ln5 enb58 range3 vb5 vc5 vdd vss hydrac_cell
+xc59 outp outn lp5 ln5 enb59 range3 vb5 vc5 vdd vss hydrac_cell
+xc60 outp outn lp5 ln5 enb60 range3 vb5 vc5 vdd vss hydrac_cell
+xc61 outp outn lp5 ln5 enb61 range3 vb5 vc5 vdd vss hydrac_cell
+xc62 outp outn lp5 ln5 enb62 range3 vb5 vc5 vdd vss hydrac_cell
 
 .ends hydrac_array

@@ -4,7 +4,7 @@
 * Junction areas follow 0.29 um of contacted diffusion for thin oxide and
 * 0.60 um for g5v0d10v5, per finger.
 
-.subckt hydrac_cell outp outn lo_p lo_n en range vbias vdd vss
+.subckt hydrac_cell outp outn lo_p lo_n en range vbias vcasc vdd vss
 
 * ----------------------------------------------------------------------------
 * Data gating, lo AND en
@@ -31,12 +31,12 @@ XMINN  gn  gnb  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd
 XMSP csp gp tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSN csn gn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Cascode gate at vdd. Sized at slow_cold, where the threshold is near 1.1 V,
-* to hold its source above 0.35 V at 200 uA; four fingers halve the drain area.
-* At l = 0.5 um the threshold fell to 0.84 V fast, hot and at 1.62 V, which
-* left no margin at the 0.85 V trough. 0.6 um keeps 33 mV there.
-XMCP outp vdd csp vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
-XMCN outn vdd csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
+* Cascode gate on the replica line of hydrac_bias, which sets the source near
+* 0.40 V at every corner the supply allows. At 1.62 V and -40 C the line sits
+* near vdd and the width holds the source above 0.35 V. Four fingers halve
+* the drain area.
+XMCP outp vcasc csp vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
+XMCN outn vcasc csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
 
 * ----------------------------------------------------------------------------
 * Tail, four fingers of 50 uA

@@ -45,18 +45,18 @@ xdrv_qn lo_qn_g lo_qn vdd vss hydrac_lodrv
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xbias iref vbias_i vbias_q vdd vss hydrac_bias
+xbias iref vbias_i vbias_q vcasc vdd vss hydrac_bias
 
 * ----------------------------------------------------------------------------
 * I and Q arrays on shared drains
 * ----------------------------------------------------------------------------
-xarr_i drain_p drain_n lo_ip lo_in range vbias_i
+xarr_i drain_p drain_n lo_ip lo_in range vbias_i vcasc
 + en_i0 en_i1 en_i2 en_i3 en_i4 en_i5 en_i6 en_i7 en_i8 en_i9 en_i10 en_i11 en_i12 en_i13 en_i14 en_i15
 + en_i16 en_i17 en_i18 en_i19 en_i20 en_i21 en_i22 en_i23 en_i24 en_i25 en_i26 en_i27 en_i28 en_i29 en_i30 en_i31
 + en_i32 en_i33 en_i34 en_i35 en_i36 en_i37 en_i38 en_i39 en_i40 en_i41 en_i42 en_i43 en_i44 en_i45 en_i46 en_i47
 + en_i48 en_i49 en_i50 en_i51 en_i52 en_i53 en_i54 en_i55 en_i56 en_i57 en_i58 en_i59 en_i60 en_i61 en_i62
 + vdd vss hydrac_array
-xarr_q drain_p drain_n lo_qp lo_qn range vbias_q
+xarr_q drain_p drain_n lo_qp lo_qn range vbias_q vcasc
 + en_q0 en_q1 en_q2 en_q3 en_q4 en_q5 en_q6 en_q7 en_q8 en_q9 en_q10 en_q11 en_q12 en_q13 en_q14 en_q15
 + en_q16 en_q17 en_q18 en_q19 en_q20 en_q21 en_q22 en_q23 en_q24 en_q25 en_q26 en_q27 en_q28 en_q29 en_q30 en_q31
 + en_q32 en_q33 en_q34 en_q35 en_q36 en_q37 en_q38 en_q39 en_q40 en_q41 en_q42 en_q43 en_q44 en_q45 en_q46 en_q47
