@@ -14,7 +14,8 @@ through an off-chip balun.
 Two arrays of 63 unary current cells, one for I and one for Q, pull on a
 shared pair of drains. Each cell has a tail of four 50 uA fingers mirrored
 from iref, two data-gated nfet_01v8 switches and two nfet_g5v0d10v5 cascodes
-whose gates sit at vdd. A TSPC Johnson counter divides the 1735.68 MHz pin
+whose gates sit on a replica line of the bias, which holds the cascode
+sources near 0.4 V and the cell current within 3 % at every corner. A TSPC Johnson counter divides the 1735.68 MHz pin
 clock by four into quadrature phases, a NAND multiplexer on each path swaps
 the phase pairs under the path's sign bit, and NAND-plus-inverter gates form
 four 25 % pulses, one a quadrant, which tapered drivers carry along the
@@ -436,5 +437,7 @@ The following are not measured by any run of this project.
   capacitance.
 - The balun's input impedance and loss were measured on the circuits of
   commit d917004 and not again.
-- The cascode gates sit on vdd, so the cascode's margin at the drain trough
-  and the cell current follow the corner (section 4).
+- The cascode gate line ripples by 44 to 125 mV peak to peak at the pulse
+  edges, against a 10 mV budget of the plan (doc/failures.md, item 22).
+  Its effect on the carrier is inside the settled figures of section 4, and
+  the ripple itself is not a row.

@@ -255,14 +255,13 @@ that covers it.
        lowest Vds - Vdsat of the far I cell's cascode while it conducts at
        least half its peak current in the (63,63) window of tx_quadrants.
        cascode_op takes the deepest trough that those runs made (1.0 V).
-       A replica bias for the cascode gates was built and not kept
-       (doc/failures.md item 19), so the gates are still on vdd and the
-       check fails at fast_hot.
+       The cascode gates sit on a replica line of the bias (doc/failures.md
+       item 22), which holds the cascode sources near 0.4 V and the cell
+       current within 3 %, after a first replica was not kept (item 19).
      - Rows ``cascode_margin`` (tx_quadrants, every corner, at least
        0.05 V), ``cascode_margin_low_vdd``, ``cell_current`` and
-       ``cell_current_low_vdd``, all listed in signoff/pending;
-       ``make crossed`` (crossed_tx_margin at ff, 85 C, 1.62 V);
-       ``tests/test_cascode.py``.
+       ``cell_current_low_vdd``; ``make crossed`` (crossed_tx_margin at
+       ff, 85 C, 1.62 V); ``tests/test_cascode.py``.
    * - D5
      - The fixture returned the RF current through an ideal ground, which
        misses about 44 mV at twice the carrier at the axis codes, and the
@@ -298,18 +297,19 @@ that covers it.
      - At slow_cold the replica asks for more than vdd, so its feed leaves
        saturation and the cascode source falls toward 0.33 V.
      - serious
-     - The replica of doc/failures.md item 19 took a 64 um cascode and a
-       300 um pfet diode, which kept the source at 0.366 V at slow_cold
-       with a 71 mV feed drop. It is not kept, so the gates are on vdd,
-       where the source is 0.375 V at slow_cold at a 1.0 V swing.
+     - The line of doc/failures.md item 22 is fed by fourteen mirror
+       halves at 1.4 mA into seven cell cascodes, so at 1.62 V and -40 C
+       its feed drops 26 mV and the cascode source stays at 0.353 V at a
+       1.0 V swing (0.371 V at tt and 1.62 V).
      - Rows ``cascode_source`` and ``cell_current``; ``make crossed``.
    * - P2
      - The cell current is capped by the cascode margin at the lowest
        trough, and 250 uA broke the supply budget.
      - serious
-     - The replica design chose 220 uA, capped by the 46 mW supply
-       budget (42.9 mW and 2.1 mW of decoder). With the gates on vdd the
-       cell stays at 200 uA, 4 times iref.
+     - The cell stays at 200 uA, 4 times iref, because cascode_op leaves
+       only 0.032 V of margin at ff, 85 C and 1.62 V. The line and the new
+       vbias diode take 2.66 mW more, 41.32 mW of transistors and 2.13 mW
+       of decoder at typical against the 46 mW budget.
      - Rows ``cascode_margin`` and ``supply_power``; the decoder's power
        from decoder_flow.
    * - P3

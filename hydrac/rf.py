@@ -27,14 +27,16 @@ FULL_SCALE = (63, 63, True)
 # turn-on to full code and the range step keep 12 periods, because their
 # 8-period windows read up to 0.08 dB from the settled carrier (make
 # settle). (63,63) after (0,63) keeps 12 as well, since it meets 0.05 dB at
-# 8 periods by only 0.006 dB. Every other step is within 0.05 dB and
-# 0.3 deg of it after 8 periods.
+# 8 periods by only 0.006 dB. The turn-on to (63,0) keeps 12 too: with the
+# cascode gates on their replica line, its 8-period window at slow_cold
+# moved by -0.073 dB while vbias recovered from the kick of 63 tails.
+# Every other step is within 0.05 dB and 0.3 deg of it after 8 periods.
 BENCHES = {
     "tx_quadrants":     [((63, 63, True), 12), ((-63, 63, True), 8), ((-63, -63, True), 8), ((63, -63, True), 8)],
     "tx_modes":         [((63, 63, True), 12), ((63, 63, False), 12), ((0, 0, True), 8)],
-    "tx_axes":          [((63, 0, True), 8), ((0, 63, True), 8)],
-    "tx_superposition": [((63, 0, True), 8), ((0, 63, True), 8), ((63, 63, True), 12)],
-    "tx_model":         [((63, 0, True), 8), ((0, 63, True), 8), ((63, 44, True), 8), ((63, 56, True), 8),
+    "tx_axes":          [((63, 0, True), 12), ((0, 63, True), 8)],
+    "tx_superposition": [((63, 0, True), 12), ((0, 63, True), 8), ((63, 63, True), 12)],
+    "tx_model":         [((63, 0, True), 12), ((0, 63, True), 8), ((63, 44, True), 8), ((63, 56, True), 8),
                          ((63, 63, True), 8)],
     "tx_model_low":     [((63, 63, False), 12)],
 }

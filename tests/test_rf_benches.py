@@ -256,8 +256,8 @@ def test_segment_codes_and_timing():
 
 def test_hold_longer_than_the_bench_expects_is_refused():
     # The window would sit 4 periods before the end of the code.
-    data = bench_wave(AXIS_CODES, holds=[12, 8])
-    with pytest.raises(MeasureError, match="past the end of its 8-period hold"):
+    data = bench_wave(AXIS_CODES, holds=[16, 8])
+    with pytest.raises(MeasureError, match="past the end of its 12-period hold"):
         measure("tx_axes", as_wave(data))
 
 

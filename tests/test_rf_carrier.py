@@ -17,11 +17,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import rf_waves
 from rf_waves import AXIS_CODES, QUADRANT_CODES, as_wave, bench_wave
 from hydrac.harmonics import harmonic_phasor
-from hydrac.rf import axis_figures, measure, phasor, settled_phasor, window
+from hydrac.rf import axis_figures, bench_holds, measure, phasor, settled_phasor, window
 from hydrac.segments import PERIOD, Segment, find_segments
 from hydrac.wave import MeasureError
 
 OMEGA = 2 * math.pi / PERIOD
+AXIS_HOLDS = bench_holds("tx_axes")
 
 # clk_code ramp corners in degrees of the carrier, so that its crossings
 # fall on the grid as at a source's breakpoints
@@ -140,10 +141,10 @@ def test_carrier_one_percent_off_is_measured(offset):
     data = bench_wave(AXIS_CODES, rf_waves.sine(axis_carriers(gain, phase_deg)), knots=CLOCK_KNOTS)
     wave = as_wave(scaled(data, 1 / (1 + offset)))
 
-    segments = find_segments(wave, holds={code: 8 for code in AXIS_CODES})
+    segments = find_segments(wave, holds=AXIS_HOLDS)
     for segment in segments:
         assert segment.period == pytest.approx(PERIOD / (1 + offset), rel=1e-6)
-        assert segment.stop - segment.capture == pytest.approx(8 * PERIOD / (1 + offset), rel=1e-6)
+        assert segment.stop - segment.capture == pytest.approx(segment.hold * PERIOD / (1 + offset), rel=1e-6)
 
     figures = measure("tx_axes", wave)
     assert figures["irr_db"] == pytest.approx(analytic_irr(gain, phase_deg), abs=0.01)
@@ -167,7 +168,7 @@ def test_nominal_carrier_is_taken_exactly():
     """clk_code crossings read a few ps off on a coarse grid, which must not turn the carriers."""
     data = bench_wave(AXIS_CODES, rf_waves.sine(axis_carriers(1.0, 0.1)))
     for ratio in (1.0, 1.0002):
-        segments = find_segments(as_wave(scaled(data, ratio)), holds={code: 8 for code in AXIS_CODES})
+        segments = find_segments(as_wave(scaled(data, ratio)), holds=AXIS_HOLDS)
         assert all(segment.period == PERIOD for segment in segments)
 
 
@@ -184,7 +185,7 @@ def test_default_period_is_nominal():
 def test_divider_fault_is_refused():
     data = bench_wave(AXIS_CODES, knots=CLOCK_KNOTS)
     with pytest.raises(MeasureError, match="more than 10 %"):
-        find_segments(as_wave(scaled(data, 1.25)), holds={code: 8 for code in AXIS_CODES})
+        find_segments(as_wave(scaled(data, 1.25)), holds=AXIS_HOLDS)
 
 
 def test_glitch_on_clk_code_is_refused():
@@ -199,7 +200,7 @@ def test_glitch_on_clk_code_is_refused():
     data["clk_code"] = rf_waves.VDD * np.interp(phase, [0, rf_waves.EDGE, half, half + rf_waves.EDGE, 2 * half],
                                                  [0, 1, 1, 0, 0])
     with pytest.raises(MeasureError, match="not a steady clock"):
-        find_segments(as_wave(data), holds={code: 8 for code in AXIS_CODES})
+        find_segments(as_wave(data), holds=AXIS_HOLDS)
 
 
 def test_no_clock_after_the_last_capture_is_refused():
@@ -208,4 +209,4 @@ def test_no_clock_after_the_last_capture_is_refused():
     keep = data["time"] <= last + 2 * PERIOD
     with pytest.raises(MeasureError, match="truncated waveform"):
         find_segments(as_wave({name: column[keep] for name, column in data.items()}),
-                      holds={code: 8 for code in AXIS_CODES})
+                      holds=AXIS_HOLDS)

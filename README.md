@@ -24,9 +24,9 @@ HYDRAC is a 2 x 7-bit Cartesian I/Q RF-DAC for 433.92 MHz on SKY130 (sky130A). I
 
 The clock generator divides the pin clock by four in a TSPC Johnson counter whose four phases come from rising edges of the one clock. Each flip-flop takes its data straight from the one before it, and each output reaches its phase route through a small drive inverter and the phase inverter, so the long phase routes stay out of the counter loop. A NAND multiplexer on each path swaps its phase pairs under the path's sign bit, and NAND-plus-inverter gates form the four 25 % pulses. A pulse rises on one counter stage and falls on the other. The clock generator is drawn (`layout/hydrac_clkgen.py`), and every transmitter bench simulates its extracted netlist.
 
-Each unit cell holds a tail of four 50 uA fingers mirrored from iref, two data-gated nfet_01v8 switches (lo AND en) and two nfet_g5v0d10v5 cascodes whose gates sit at vdd. Fingers 1 to 3 are one three-finger device behind one range switch, so the low range keeps one finger in four (-12.04 dB). The bias mirrors iref into a main diode of 28 tail-finger units at 1.4 mA, whose low 1/gm lets the common charge step of a code change recover in about 6 ns. Each path then takes its bias through its own 104 ohm kit resistor and 20 pF MIM capacitor, and reaches its tails along a vbias strap of about 8 ohm. The thermometer decoder (`rtl/hydrac_decoder.sv`) registers the codes on clk_code, the carrier divided by four. In the transmitter benches it runs as RTL in Icarus through ngspice's d_cosim, and each of its outputs reaches the cells through a sky130_fd_sc_hd buffer. The decoder is signed off by its own self-checking testbench and by the kit's stock OpenROAD flow on sky130_fd_sc_hd at the slow and fast corners, which also reports its power at the typical Liberty view.
+Each unit cell holds a tail of four 50 uA fingers mirrored from iref, two data-gated nfet_01v8 switches (lo AND en) and two nfet_g5v0d10v5 cascodes whose gates sit on the vcasc line. Fingers 1 to 3 are one three-finger device behind one range switch, so the low range keeps one finger in four (-12.04 dB). The bias mirrors iref into a main diode of seven cell tails at 1.4 mA, each under its own range switch, switch and cascode, so that the diode's tail drains sit where the cells' do and the cell current follows iref within 3 % at every corner. Its low 1/gm lets the common charge step of a code change recover in about 6 ns. The vcasc line comes from seven diode-connected cell cascodes at the cell's current, 1.4 mA in all, standing on an lvt shunt that holds their sources near 0.44 V, so the cells' cascode sources sit there too. The line is 130 to 150 ohm into 20 pF of MIM, low enough for a code step to settle within the holds, and at 1.62 V and -40 C it rests 26 mV below vdd. Each path then takes its bias through its own 104 ohm kit resistor and 20 pF MIM capacitor, and reaches its tails along a vbias strap of about 8 ohm. The thermometer decoder (`rtl/hydrac_decoder.sv`) registers the codes on clk_code, the carrier divided by four. In the transmitter benches it runs as RTL in Icarus through ngspice's d_cosim, and each of its outputs reaches the cells through a sky130_fd_sc_hd buffer. The decoder is signed off by its own self-checking testbench and by the kit's stock OpenROAD flow on sky130_fd_sc_hd at the slow and fast corners, which also reports its power at the typical Liberty view.
 
-The core's vdd comes through one 1 nH bond wire and its vss returns through two, and 10 pF of plain MIM and 130 pF behind 4 ohm of kit resistor hold the supply loop's resonance to a peak near 5.5 ohm. A replica bias that took the cascode gates off vdd was built and measured, and was not kept, because its line rippled by 70 to 107 mV and settled too slowly for the code steps (doc/failures.md, item 19).
+The core's vdd comes through one 1 nH bond wire and its vss returns through two, and 10 pF of plain MIM and 130 pF behind 4 ohm of kit resistor hold the supply loop's resonance to a peak near 5.5 ohm. A first replica bias, fed from a few kohm, settled too slowly for the code steps and was not kept (doc/failures.md, item 19); the vcasc line of item 22 replaced it.
 
 The real-number model (`model/hydrac_model.sv`) gives the carrier phasor against code as P = L + C(|P_lin|) P_lin, with P_lin = R (s_I A_I T_I(|I|) exp(j theta) + s_Q A_Q T_Q(|Q|) exp(j (theta + 90 deg + phi))). T_I and T_Q are complex tables of each path, each from the static current of its own array at every code and the array's carrier at codes 16, 32, 48 and 63, with the complex correction between those codes interpolated by a shape-preserving cubic. C is the drain compression of the shared drains against the linear amplitude, fitted on (63,44) and (63,56) of the model bench's own transmitter run, and it refuses any amplitude more than 10 % past the largest it was fitted on. R is solved through C from a low-range hold of the Q array, and A_I, A_Q, theta and phi come from the transmitter's axis codes. No table entry comes from (63,63), which the model then predicts. L is zero, because a -65.6 dBc leak moves full code by at most 0.005 dB. Each model bench simulates its block runs itself at its corner (`hydrac/model.py`, with the deck runner in `hydrac/spice.py` and the records in `hydrac/records.py`). The datasheet is `doc/datasheet.rst`.
 

@@ -135,3 +135,15 @@ Fix: the damped part of the decoupling grew from 90 pF to 130 pF behind the same
 The planted thermometer fault on the INL row reruns model_inl at every corner. In the CI run of commit 28db696 it gave no value at slow_cold, because array_carrier's first hold (code 16) moved by +0.416 deg from the first to the last two periods of its window against the 0.3 deg of the settling rule, so the fault was not counted as caught and the faults check failed. The fault does not touch the cells of code 16, and the clean run at the same corner read -0.28 deg on the same hold. Period by period, the carrier of code 16 jumped by 0.2 to 0.4 deg between single periods after its settling tail had ended, in both runs. That is about 1 mV of solver noise on the 0.13 V carrier of code 16. The idle path of the array decks was a whole second array, about 1,450 static transistors, which with device bypass off took half of each deck's CPU time.
 
 Fix: the idle path is one cell 63 times as wide, finger for finger, with only the devices on the drain side (idle_array in benches/array_fixture.spice, compared with the cell by tests/test_array_fixture.py). At slow_cold array_carrier takes 162 CPU s against 443 s and model_inl 251 CPU s against 535 s, and code 16 settles within 0.01 deg in its window. The clean model_inl reads 0.991 LSB and the planted fault 7.70 LSB there. Against the whole idle array, the merged one moves the I table by at most 0.024 dB and 0.35 deg at typical, both at the sign-off settings. reltol 1e-3 moves the same entries by up to 0.10 dB and 0.6 deg at slow_cold.
+
+## 22. Cascode gate line: ripple and output power
+
+The cascode gates now sit on a vcasc line in hydrac_bias. Seven diode-connected cell cascodes at the cell's 200 uA each (1.4 mA from fourteen mirror halves) stand on an lvt shunt whose gate is lifted 0.13 V above its drain, so the line is 130 to 150 ohm at DC and at the code rate into 20 pF of MIM (about 49 ohm at slow_cold). At 1.62 V and -40 C the feed leaves saturation and holds the line 26 mV below vdd, which leaves the cascode source at 0.353 V. The main vbias diode became seven cell tails under range switch, switch and cascode, so that its tail drains follow the cells' within about 10 mV, and its cascode gates take vcasc through a 100 ns low-pass. cascode_op meets every row at the three corners, the four crossings and at 1.62 V: the cell current is within -2.52 and +2.57 % of 4 iref and the cascode source at least 0.349 V (0.353 V at slow_cold). A native source follower was tried on paper first and dropped, because its gate-source voltage at 1 mA (about +0.18 V) would have left the cascode source near 0.15 V at slow_cold.
+
+Two figures are worse than with the gates on vdd. The line still ripples by 44 to 99 mV peak to peak at the bias and 94 to 125 mV at the far cell, against the 10 mV budget, about what the vdd gate showed (95 to 117 mV), because the cascodes move their channel charge at every pulse edge and a larger capacitor slows each code step. With 30 pF, (-63,-63) of tx_quadrants at slow_cold turned by 0.30 deg within its window. The output power fell by 0.26 dB at typical and 0.72 dB at fast_hot (7.73 against 7.99 dBm and 7.99 against 8.72 dBm), because the cell no longer carries more than its design current at fast_hot and the tails' drain voltage is lower. The ripple needs MIM spread along the vcasc strap close to the cells rather than at the bias. More power at the worst corner needs the cell at about 220 uA, and that needs more cascode margin at ff, 85 C and 1.62 V than the 0.032 V left in cascode_op.
+
+## 23. Turn-on to (63,0) unsettled at slow_cold with the cascode gate line
+
+With the line of item 22, tx_axes at slow_cold refused (63,0): its carrier moved by -0.073 dB from the first to the last two periods of its 8-period window, against 0.05 dB. The far I cell's current rose to 51.4 uA (per period average) two periods after the turn-on and fell to 50.1 uA by the end of the hold, while vcasc had settled within 1 mV. The main vbias node took a kick of +4.1 mV from the 63 tails and recovered with about 1.5 carrier periods, and vbias_i lagged it through the path filter. With the gates on vdd (commit b5a76aa) the same run kicked vbias by +2.0 mV, recovered within one period, and the window moved by about 0.015 dB. The new main diode's tails sit at the cells' drain voltage, which at slow_cold leaves them little headroom. Taking the diode's cascode gates straight from vcasc read -0.066 dB, halving the path resistors -0.060 dB and halving the main capacitor -0.066 dB, so none of them was kept.
+
+Fix: the turn-on to (63,0) holds 12 periods in tx_axes, tx_model and tx_superposition, as the turn-on to full code already does. This costs about 9 simulated ns on each of those runs.
