@@ -123,7 +123,7 @@ resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 4 Electrical characteristics
 ----------------------------
 
-The table below gives the figures that the sign-off run of commit 28db696
+The table below gives the figures that the sign-off run of commit 95eacca
 printed (.ci/run on a fresh clone). The source column says what
 each figure was simulated from: extracted (the clock generator's extracted
 netlist with every other block as its schematic), schematic, model (the
@@ -143,45 +143,45 @@ or layout (the routed decoder).
    * - Output power at full code, balun output (dBm)
      - at least 6
      - extracted
+     - 7.73
+     - 7.02
      - 7.99
-     - 6.73
-     - 8.72
    * - Low-range output power below full range (dB)
      - 10.5 to 13.5
      - extracted
-     - 12.42
-     - 12.39
-     - 12.36
+     - 12.46
+     - 12.26
+     - 12.43
    * - Carrier leakage at code (0,0) (dBc)
      - at most -40
      - extracted
-     - -72.9
-     - -71.8
-     - -73.5
+     - -73.0
+     - -71.7
+     - -73.7
    * - Image rejection, static codes (dBc)
      - at least 30
      - extracted
-     - 46.0
-     - 48.5
-     - 44.5
+     - 48.7
+     - 43.6
+     - 51.9
    * - Image rejection, worst of 8 mismatch samples (dBc)
      - at least 26 (stretch 40)
      - extracted
-     - 40.4
+     - 39.2 (stretch missed)
      - 
      - 
    * - Quadrant-code carrier error (dB)
      - at most -20
      - extracted
-     - -36.8
-     - -31.7
-     - -42.4
+     - -38.5
+     - -31.3
+     - -41.1
    * - Supply power of the transistors at full code (mW)
      - at most 50 at typical
      - extracted
-     - 39.54
-     - 30.63
-     - 48.80
+     - 41.32
+     - 32.05
+     - 48.73
    * - Routed decoder power, typical Liberty (mW)
      - 
      - layout
@@ -191,39 +191,39 @@ or layout (the routed decoder).
    * - Drain efficiency (%)
      - stretch: at least 30 at typical
      - extracted
-     - 24.2, missed
-     - 23.8
-     - 23.3
+     - 23.7, missed
+     - 24.6
+     - 22.0
    * - Cascode Vds - Vdsat at the drain trough (V)
-     - at least 0.05 (own row, open)
+     - at least 0.05 (own row)
      - extracted
-     - 0.073
-     - 0.238
-     - -0.057
+     - 0.313
+     - 0.272
+     - 0.496
    * - Magnitude INL, codes 0 to 63 on the I axis (LSB)
      - at most 2
      - model
-     - 1.000
-     - 0.895
-     - 1.197
+     - 0.839
+     - 0.998
+     - 0.793
    * - Magnitude DNL (LSB)
      - 
      - model
-     - 0.052
-     - 0.092
-     - 0.051
+     - 0.040
+     - 0.095
+     - 0.066
    * - Model against transistors, (63,63) carrier (dB)
      - at most 0.5
      - model
-     - 0.055
-     - 0.019
-     - 0.081
+     - 0.077
+     - 0.045
+     - 0.018
    * - Model against transistors, (63,63) in low range (dB)
      - at most 0.5 (own row)
      - model
-     - 0.155
-     - 0.243
-     - 0.166
+     - 0.122
+     - 0.142
+     - 0.044
    * - Clock generator quadrature error, four sign states (deg)
      - at most 2
      - extracted
@@ -267,17 +267,17 @@ or layout (the routed decoder).
      - 
      -
 
-The drain efficiency misses its stretch row, which is printed and gates
-nothing. The cascode margin row is the project's own and stands open in
-signoff/pending, because the cascode gates sit at vdd. irr_db reads 1.73 dB
-lower with the sign-off solver settings than with a converged run at typical
-(make solver).
+The drain efficiency and image rejection under mismatch miss their stretch
+rows, which are printed and gate nothing. The cascode margin row is the
+project's own. irr_db read 1.73 dB lower with the sign-off solver settings
+than with a converged run at typical on the circuits of commit 28db696
+(make solver), which was not run again on the cascode gate line.
 
 5 Curves
 --------
 
 The spectrum at full code (63,63) below is from tx_quadrants at typical in
-the sign-off run of commit 28db696 (python3 -m hydrac.plot, as make plots
+the sign-off run of commit 95eacca (python3 -m hydrac.plot, as make plots
 runs it). The 3rd and 5th harmonics of the 25 % pulses stand out above the
 even ones.
 
@@ -290,10 +290,10 @@ drawn twenty times their size.
 
 Carrier amplitude and INL against code on the I axis, from the model at the
 three corners, are shown below (python3 -m hydrac.records on the tables of
-the model bench in the sign-off run of commit 28db696, as make model-records
+the model bench in the sign-off run of commit 95eacca, as make model-records
 runs it). The carrier per code rises with code, because each path's tails
 kick their own vbias in proportion to the path's code, while the static
-currents are straight to 0.0000 LSB. The Q axis has its own table, and its INL is 1.01, 0.67, 1.11 LSB at typical, slow_cold and fast_hot. The worst distance of the whole 127 x 127 constellation from the grid of its corners is 3.88, 2.08, 6.93 % of full scale, and a single-sideband tone of 60 codes through the same model puts its image at -45.7, -44.0, -44.1 dBc and its worst spur at -36.7, -40.2, -34.4 dBc.
+currents are straight to 0.0000 LSB. The Q axis has its own table, and its INL is 0.86, 1.00, 0.77 LSB at typical, slow_cold and fast_hot. The worst distance of the whole 127 x 127 constellation from the grid of its corners is 2.11, 2.12, 2.43 % of full scale, and a single-sideband tone of 60 codes through the same model puts its image at -48.6, -43.4, -49.5 dBc and its worst spur at -38.3, -39.5, -39.3 dBc.
 
 .. image:: hydrac_model_transfer.png
 
@@ -306,7 +306,7 @@ The clock generator layout (make layout-png) measures 55.9 um by 46.4 um.
 
 The harmonics at the balun output at full code (63,63) and typical are listed
 below (python3 -m hydrac.harmonics on the tx_quadrants waveform of the
-sign-off run of commit 28db696).
+sign-off run of commit 95eacca).
 
 .. list-table::
    :header-rows: 1
@@ -318,24 +318,24 @@ sign-off run of commit 28db696).
      - Relative (dBc)
    * - 1 (carrier)
      - 433.92
-     - 8.01
+     - 7.77
      - 0
    * - 2
      - 867.84
-     - -50.8
-     - -58.8
+     - -54.1
+     - -61.8
    * - 3
      - 1301.76
-     - -10.4
-     - -18.5
+     - -11.3
+     - -19.1
    * - 4
      - 1735.68
-     - -55.5
-     - -63.5
+     - -60.8
+     - -68.5
    * - 5
      - 2169.60
-     - -22.5
-     - -30.5
+     - -21.3
+     - -29.0
 
 The two drains are driven half a period apart, so the even harmonics largely
 cancel in the differential output, while the odd ones pass the balun's tuning.
@@ -346,11 +346,11 @@ spurious emissions to -36 dBm up to 1 GHz (-54 dBm in the broadcast bands
 47 to 74, 87.5 to 118, 174 to 230 and 470 to 790 MHz) and -30 dBm above
 1 GHz. These limits were taken from secondary sources that cite the
 standard, and must be checked against the edition that applies. With 6 dB of
-margin, the filter must attenuate the 3rd harmonic by at least 26 dB and the
-5th by at least 14 dB. A fifth-order low-pass with a cutoff near 550 MHz
+margin, the filter must attenuate the 3rd harmonic by at least 25 dB and the
+5th by at least 15 dB. A fifth-order low-pass with a cutoff near 550 MHz
 does this (about 43 dB at 1.30 GHz and 67 dB at 2.17 GHz, a hand calculation
-with ideal parts), and its loss at 433.92 MHz must stay below 0.7 dB for the
-slow_cold output (6.73 dBm in the sign-off run of commit 28db696) to remain
+with ideal parts), and its loss at 433.92 MHz must stay below 1.0 dB for the
+slow_cold output (7.02 dBm in the sign-off run of commit 95eacca) to remain
 above +6 dBm after it.
 
 7 Noise
@@ -359,8 +359,8 @@ above +6 dBm after it.
 ngspice has no periodic noise analysis, so the figures below are an estimate
 from .noise at one static operating point that stands for the on-quarter of a
 full-code cell, not a measurement (make noise, tx_noise at typical, the
-circuits of commit d917004). It was not run again on the circuits of
-commit 28db696, whose fixture, decoupling and vbias strap differ.
+circuits of commit d917004). It was not run again since, and the fixture,
+the decoupling, the vbias strap and the cascode gate line have changed.
 
 .. list-table::
    :header-rows: 1
@@ -386,7 +386,7 @@ which holds for noise that is white over the harmonics of the switching.
 ---------
 
 The decoder is synthesized, placed and routed by the kit's stock OpenROAD flow
-on sky130_fd_sc_hd (decoder_flow in the sign-off run of commit 28db696), with
+on sky130_fd_sc_hd (decoder_flow in the sign-off run of commit 95eacca), with
 the clock at 108.48 MHz, the corners ss_n40C_1v60 and ff_100C_1v95, and a
 5 % derate. Its power comes from OpenSTA on the routed database at the
 typical Liberty view tt_025C_1v80, with every code bit toggling at half the

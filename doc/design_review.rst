@@ -301,7 +301,8 @@ that covers it.
        halves at 1.4 mA into seven cell cascodes, so at 1.62 V and -40 C
        its feed drops 26 mV and the cascode source stays at 0.353 V at a
        1.0 V swing (0.371 V at tt and 1.62 V).
-     - Rows ``cascode_source`` and ``cell_current``; ``make crossed``.
+     - Rows ``cascode_source``, ``cascode_source_low_vdd`` and
+       ``cell_current``; ``make crossed``.
    * - P2
      - The cell current is capped by the cascode margin at the lowest
        trough, and 250 uA broke the supply budget.
@@ -324,10 +325,12 @@ that covers it.
      - The fourth step's additions took CI from 184 to about 225 CPU
        minutes.
      - serious
-     - Not met: see README section 5 and signoff/pending (ci_run_cost).
-       The model bench's two array decks and its longer transmitter run,
-       the clock generator's eight samples and start-up bench, the fixture
-       and device bypass off each added cost.
+     - Not met: the CI run of commit 95eacca took 269.7 CPU minutes
+       (README section 5, signoff/pending ci_run_cost). The array decks'
+       idle array became one merged cell (doc/failures.md item 21), which
+       halved model_inl and took a third off the model bench, but the
+       (63,0) hold grew to 12 periods with the cascode gate line (item 23).
+       The cell gating with fewer transistors is the lever left.
      - README run-cost table; ``/usr/bin/time -v`` of the CI run.
    * - P5
      - The array's vss return and pulse-line resistance would vanish in a

@@ -66,31 +66,32 @@ The ports of hydrac_top are listed below. Codes are sign-magnitude, bit 6 is the
 
 ## 3 Results
 
-The figures below were printed by `signoff run` in the `.ci/run` of a fresh clone of commit 28db696 on this machine, apart from the model bench's rows, whose source is given below the table. The clock generator is simulated from its extracted layout (capacitance only), every other block is the schematic with estimated wire loads, and the decoder runs as RTL. Model figures come from the real-number model, whose tables each model bench builds from its own block runs at the same corner. The decoder's routing, slack and power come from its routed layout.
+The figures below were printed by `signoff run` in the `.ci/run` of a fresh clone of commit 95eacca on this machine. The clock generator is simulated from its extracted layout (capacitance only), every other block is the schematic with estimated wire loads, and the decoder runs as RTL. Model figures come from the real-number model, whose tables each model bench builds from its own block runs at the same corner. The decoder's routing, slack and power come from its routed layout.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 7.99 | 6.73 | 8.72 |
-| supply_power | tx_quadrants.supply_mw, transistors only | at most 50 mW at typical | 39.54 | 30.63 | 48.80 |
-| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -36.8 | -31.7 | -42.4 |
-| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 24.2, missed | 23.8 | 23.3 |
-| cascode_margin (own row, pending) | tx_quadrants.casc_margin_v | at least 0.05 V | 0.073 | 0.238 | -0.057 |
-| (information) | tx_quadrants.casc_trough_v, lowest drain voltage |  | 0.877 | 0.808 | 0.985 |
-| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.42 | 12.39 | 12.36 |
-| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -72.9 | -71.8 | -73.5 |
-| image_rejection | tx_axes.irr_db | at least 30 dBc | 46.0 | 48.5 | 44.5 |
-| (information) | tx_axes.gain_imbalance_db |  | -0.017 | 0.065 | 0.008 |
-| (information) | tx_axes.phase_imbalance_deg |  | 0.56 | 0.02 | 0.68 |
-| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 40.4 (8 samples from 40.4 to 64.7) | | |
-| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 40.4, met | | |
-| inl | model_inl.inl_lsb (model) | at most 2 LSB | 1.000 | 0.895 | 1.197 |
-| (information) | model_inl.dnl_lsb (model) |  | 0.052 | 0.092 | 0.051 |
-| (information) | model_inl.top_gain_db (I carrier per code at 63 over 16) |  | 0.39 | 0.32 | 0.42 |
-| model_agreement | model.agreement_db (model against the transistors at (63,63)) | at most 0.5 dB | 0.055 | 0.019 | 0.081 |
-| (information) | model.model_dbm and model.transistor_dbm | | 7.94, 8.00 | 6.70, 6.72 | 8.65, 8.74 |
-| model_agreement_low (own row) | model.low_agreement_db, (63,63) in low range | at most 0.5 dB | 0.155 | 0.243 | 0.166 |
-| (information) | model.compression_db, C at (63,63) |  | -0.312 | -0.125 | -0.481 |
-| (information) | model.range_ratio_db, R |  | -12.47 | -12.21 | -12.56 |
+| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 7.73 | 7.02 | 7.99 |
+| supply_power | tx_quadrants.supply_mw, transistors only | at most 50 mW at typical | 41.32 | 32.05 | 48.73 |
+| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -38.5 | -31.3 | -41.1 |
+| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 23.7, missed | 24.6 | 22.0 |
+| cascode_margin (own row) | tx_quadrants.casc_margin_v | at least 0.05 V | 0.313 | 0.272 | 0.496 |
+| (information) | tx_quadrants.casc_trough_v, lowest drain voltage |  | 0.891 | 0.805 | 1.052 |
+| (information) | tx_quadrants.vcasc_ripple_mv and casc_gate_ripple_mv, at the bias and at the far cell |  | 54.6, 107.3 | 71.6, 94.1 | 44.4, 112.5 |
+| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.46 | 12.26 | 12.43 |
+| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -73.0 | -71.7 | -73.7 |
+| image_rejection | tx_axes.irr_db | at least 30 dBc | 48.7 | 43.6 | 51.9 |
+| (information) | tx_axes.gain_imbalance_db |  | 0.053 | 0.114 | 0.044 |
+| (information) | tx_axes.phase_imbalance_deg |  | 0.23 | 0.13 | 0.05 |
+| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 39.2 (8 samples from 39.2 to 71.2) | | |
+| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 39.2, missed | | |
+| inl | model_inl.inl_lsb (model) | at most 2 LSB | 0.839 | 0.998 | 0.793 |
+| (information) | model_inl.dnl_lsb (model) |  | 0.040 | 0.095 | 0.066 |
+| (information) | model_inl.top_gain_db (I carrier per code at 63 over 16) |  | 0.27 | 0.22 | 0.37 |
+| model_agreement | model.agreement_db (model against the transistors at (63,63)) | at most 0.5 dB | 0.077 | 0.045 | 0.018 |
+| (information) | model.model_dbm and model.transistor_dbm | | 7.70, 7.77 | 7.02, 7.06 | 8.00, 7.98 |
+| model_agreement_low (own row) | model.low_agreement_db, (63,63) in low range | at most 0.5 dB | 0.122 | 0.142 | 0.044 |
+| (information) | model.compression_db, C at (63,63) |  | -0.170 | -0.058 | -0.152 |
+| (information) | model.range_ratio_db, R |  | -12.39 | -12.20 | -12.51 |
 | decoder_bench | decoder_tb.failures | 0 | 0 | | |
 | decoder_reset | decoder_tb.unknown_outputs | 0 | 0 | | |
 | decoder_routing | decoder_flow.violations (layout) | 0 | 0 | | |
@@ -98,13 +99,18 @@ The figures below were printed by `signoff run` in the `.ci/run` of a fresh clon
 | decoder_hold_slack | decoder_flow.hold_slack_ns, same | at least 0 ns | 0.139 | | |
 | (information) | decoder_flow.power_mw, routed, tt_025C_1v80 | | 2.130 | | |
 | array_inl (own row) | array_codes.array_inl_lsb | at most 0.5 LSB | below 0.0001 | below 0.0001 | below 0.0001 |
-| cascode_source (own row) | cascode_op.casc_source_v at the 1.0 V swing | at least 0.35 V | 0.576 | 0.375 | 0.774 |
-| cell_current (own row, pending) | cascode_op.cell_error_pct | within 3 % | +0.97 | -6.59 | +5.79 |
+| cascode_source (own row) | cascode_op.casc_source_v at the 1.0 V swing | at least 0.35 V | 0.414 | 0.353 | 0.387 |
+| cascode_source_low_vdd (own row) | same, tt at 1.62 V | at least 0.35 V | 0.371 | | |
+| cell_current (own row) | cascode_op.cell_error_pct | within 3 % | +0.80 | -2.52 | +2.52 |
+| cell_current_low_vdd (own row) | same, at 1.62 V | within 3 % | -1.28 | -2.52 | -0.44 |
+| cascode_margin_low_vdd (own row) | cascode_op.casc_margin_v, ff, 85 C, 1.62 V | at least 0 V | | | 0.032 |
+| supply_impedance (own row) | supply_ac.z_peak_ohm, -40 C and 85 C | at most 6.3 ohm | 4.98, 5.00 | 4.84, 5.17 | 5.55, 5.37 |
 
-The supply row covers the transistors of the transmitter deck, in which the decoder runs as RTL. The routed decoder takes 2.13 mW at the typical Liberty view with every code bit toggling at half the clk_code edges (decoder_flow.power_mw), so the core takes 41.67 mW at typical in all, against the 46 mW of the plan and the specification's 50 mW. The decoder rows sit at the typical corner only, because their benches judge their own corners: the testbench has no device corner, and the flow script times the routed decoder at the slow and the fast corner, each with its own Liberty and a 5 % derate.
+The supply row covers the transistors of the transmitter deck, in which the decoder runs as RTL. The routed decoder takes 2.13 mW at the typical Liberty view with every code bit toggling at half the clk_code edges (decoder_flow.power_mw), so the core takes 43.45 mW at typical in all, against the 46 mW of the plan and the specification's 50 mW. The decoder rows sit at the typical corner only, because their benches judge their own corners: the testbench has no device corner, and the flow script times the routed decoder at the slow and the fast corner, each with its own Liberty and a 5 % derate.
 
-The CI run of commit 28db696 was still running the model bench and the planted faults when this was written, so its verdict, its fault results and its run cost are not recorded here. Every locked row that it had printed passed. The model rows above (model_agreement, model_agreement_low and the compression and range figures) come from `signoff sim` runs of the model bench on the same commit, made beside the CI run: slow_cold, typical, fast_hot. The clock generator's own configuration (`signoff/clkgen.toml`) ended `SIGNOFF PASS` in the CI run, judging it on its layout as listed below.
+The stretch row of image rejection under mismatch is missed by 0.76 dB in sample 1 (39.2 dBc). The same draw read 40.4 dBc with the cascode gates on vdd, and the samples now also draw the seven replica cascodes, the lvt shunt and the new main diode. irr_db reads about 1.7 dB lower with the sign-off solver settings than with a converged run on the circuits of commit 28db696 (make solver), which was not run again on these circuits.
 
+Both configurations ended `SIGNOFF PASS` in that run, with every row at every corner and on the eight mismatch samples passed and every planted fault caught: thermometer_rows_array by array_inl (7.00 LSB), thermometer_rows_model by inl (7.63 to 7.68 LSB) and decoder_off_by_one by the decoder testbench. The clock generator's own configuration (`signoff/clkgen.toml`) judges it on its layout as listed below.
 | Check | Result |
 |---|---|
 | drc (KLayout deck and Magic) | no violation |
@@ -119,10 +125,20 @@ The CI run of commit 28db696 was still running the model bench and the planted f
 
 ## 4 Design runs
 
-The design runs below are make targets or single benches run with `signoff sim`, each once, and are not part of CI. The circuits of commit 28db696 are those of the CI run above.
+The design runs below are make targets or single benches run with `signoff sim`, each once, and are not part of CI. Commit 95eacca, whose CI run is given above, holds the circuits of commit 98c8bb1 and holds the turn-on to (63,0) for 12 periods in three decks. Rows on commit 28db696 or earlier are on the circuits before the cascode gate line and the merged idle path of the array decks.
 
 | Run | Corners | Figures | Circuits |
 |---|---|---|---|
+| cascode gate line, cascode_op (make cascode and crossed_cascode) | typical, slow_cold, fast_hot; tt at 1.62 V; ff, 85 C, 1.62 V; the four crossings | cell_error_pct +0.80, -2.52 and +2.52 % at the three corners, -1.28 % at tt and 1.62 V, -0.44 % at ff, 85 C, 1.62 V, and +1.17, -2.51 and +2.57 % at slow_cold_high_vdd, slow_low_passives and fast_high_passives; casc_source_v 0.414, 0.353 and 0.387 V, 0.371 V, 0.361 V, and 0.468, 0.359 and 0.349 V; casc_margin_v 0.195, 0.110 and 0.379 V, 0.052 V, 0.032 V, and 0.360, 0.104 and 0.419 V; about 5 CPU s a run | 98c8bb1 |
+| cascode gate line, bias_ac | typical, slow_cold, fast_hot | vbias recovers with 6.35, 6.79 and 5.97 ns (6.19, 6.52 and 5.71 ns with the gates on vdd); path isolation 46.3, 49.8 and 42.6 dB | 98c8bb1 |
+| tx_quadrants (`signoff sim`, no mismatch samples) | typical, slow_cold, fast_hot | pout_dbm 7.73, 7.02 and 7.99 dBm; casc_margin_v 0.313, 0.272 and 0.496 V; supply_mw 41.32, 32.05 and 48.73 mW; vcasc ripple 54.6, 71.6 and 44.4 mV at the bias and 107.3, 94.1 and 112.5 mV at the far cell; every segment settled; 678, 616 and 750 CPU s | 98c8bb1 |
+| make crossed_tx_power (tx_quadrants, iref at 47.5 uA) | slow_cold | pout_dbm 6.654 dBm against the 6.8 dBm budget; casc_margin_v 0.305 V; supply_mw 31.08 mW | 98c8bb1 |
+| make crossed_tx_margin (tx_quadrants) | ff, 85 C, 1.62 V | casc_margin_v 0.188 V, pout_dbm 7.33 dBm, every segment settled | the line with 30 pF at the bias, before the 20 pF of 98c8bb1; not run on 98c8bb1 |
+| tx_axes with the turn-on to (63,0) held 8 periods (doc/failures.md, item 23) | slow_cold | (63,0) refused at -0.073 dB; -0.066 dB with the diode's cascode gates straight on vcasc, -0.060 dB with the path resistors halved, -0.066 dB with the main capacitor halved; with the gates on vdd (b5a76aa) settled, 0.015 dB across the window | 98c8bb1 and its variants |
+| tx_axes with the turn-on to (63,0) held 12 periods | slow_cold | irr_db 43.55 dBc, gain imbalance 0.114 dB, phase imbalance 0.130 deg; (63,0) moves 0.004 dB across its window; 444 CPU s | 95eacca |
+| array decks with the idle path merged into one cell 63 times as wide (doc/failures.md, item 21) | typical, slow_cold | array_carrier 221 CPU s against 443 s at slow_cold, and code 16 settles within 0.01 deg; the I table moves by at most 0.024 dB and 0.35 deg against the whole idle array at typical; with reltol 1e-3 the run takes 289 CPU s and moves the entries by up to 0.10 dB and 0.6 deg; model_inl 251 against 535 CPU s, 0.991 LSB clean and 7.70 LSB with the thermometer fault; the model bench at typical 1,431 against 2,126 CPU s | b5a76aa against 938f424 |
+| model_inl clean and with the thermometer fault | slow_cold | inl_lsb 0.998 and 7.68 LSB; 290 and 298 CPU s | 98c8bb1 |
+| array_codes with 50 ns code steps in place of 100 ns, not kept | slow_cold, fast_hot | 86 and 93 CPU s, no saving, since the set-up and the operating point dominate | 98c8bb1 |
 | tx_quadrants and tx_axes (`signoff sim`, no mismatch samples) | typical, slow_cold, fast_hot | pout_dbm 7.99, 6.73 and 8.72 dBm; casc_trough_v 0.877, 0.809 and 0.985 V, which set cascode_op's 1.0 V swing; casc_margin_v 0.073, 0.238 and -0.057 V; cascode gate (vdd) ripple 95, 117 and 114 mV peak to peak; irr_db 46.0, 48.5 and 44.5 dBc; every segment settled | 28db696 |
 | make solver (tx_quadrants and tx_axes with the sign-off settings against reltol 1e-3, bypass off and xtrtol 1) | typical | normalised segment phasors within 0.047 dB and 0.191 deg (tx_quadrants) and 0.034 dB and 0.106 deg (tx_axes) of the reference, within the rule; pout_dbm moved 0.001 dB and quad_error_db 1.63 dB (-36.76 against -38.40 dB); irr_db read 46.01 against 47.74 dBc, 1.73 dB lower with the sign-off settings; the reference took 2,746 CPU s for both decks | 28db696 |
 | solver study, one setting at a time on tx_quadrants and tx_modes (doc/failures.md, item 18) | typical | with bypass on, phasors moved by up to 0.119 dB and 0.50 deg (tx_quadrants) and the low-range carrier by 1.27 deg (tx_modes); with bypass off by at most 0.030 dB and 0.165 deg and 0.003 dB and 0.132 deg; reference 1,809 and 2,081 CPU s against 777 and 716 s with bypass off | bdef324 |
@@ -133,7 +149,7 @@ The design runs below are make targets or single benches run with `signoff sim`,
 | decoder power (decoder_flow) | tt_025C_1v80 | power_mw 2.130: sequential 0.759, combinational 0.712 and clock tree 0.660 mW; 1.407 mW at OpenSTA's default activity of 0.1 | 28db696 |
 | clkgen_quad over eight samples, each sign state (the row clkgen_quadrature_mismatch) | typical | 0.814, 1.044, 0.802, 1.067, 1.482, 0.776, 1.267 and 0.827 deg; the worst state has a sign at 1 in five of the eight; 215 CPU s | the clock generator of commit 6023177, unchanged |
 
-The runs make settle, make superposition, make bias, make balun, make noise, make offsets and make iref were made on the circuits of commit 6023177 or earlier, before the fixture took its vss bond wires and the decoupling and vbias strap changed, and were not run again. Their figures are in the git history of this file. `make crossed` was not run again either.
+The runs make settle, make superposition, make balun, make noise, make offsets and make iref were made on the circuits of commit 6023177 or earlier, before the fixture took its vss bond wires, the decoupling and vbias strap changed and the cascode gates moved to their line, and were not run again. Their figures are in the git history of this file. make solver, make supply and the clock generator and decoder parts of `make crossed` were not run on the circuits of commit 98c8bb1 either; supply_ac runs in CI (section 3).
 
 ## 5 Budgets
 
@@ -141,18 +157,33 @@ The budgets of the architecture are compared below with what was measured.
 
 | Quantity | Budget | Measured | Run |
 |---|---|---|---|
-| Output power at the worst corner | at least 6.8 dBm, iref at 47.5 uA | 6.73 dBm at slow_cold with iref at 50 uA, missed; 47.5 uA not run on these circuits | CI run |
-| Supply power at typical | at most 46 mW with the decoder | 41.67 mW (39.54 mW of transistors and 2.13 mW of decoder) | CI run |
-| Cascode margin at the real trough | at least 0.05 V | 0.073, 0.238, -0.057 V at typical, slow_cold and fast_hot, missed at fast_hot | CI run |
-| Cell current | within 3 % of 4 iref | +0.97, -6.59 and +5.79 %, missed | make cascode |
-| Cascode gate ripple | at most 10 mV | 95 to 117 mV on vdd, missed | design runs above |
+| Output power at the worst corner | at least 6.8 dBm, iref at 47.5 uA | 6.65 dBm at slow_cold with iref at 47.5 uA, missed; 7.02 dBm with iref at 50 uA | make crossed_tx_power on 98c8bb1; CI run |
+| Supply power at typical | at most 46 mW with the decoder | 43.45 mW (41.32 mW of transistors and 2.13 mW of decoder) | CI run |
+| Cascode margin at the real trough | at least 0.05 V | 0.313, 0.272 and 0.496 V at typical, slow_cold and fast_hot; 0.032 V in cascode_op at ff, 85 C, 1.62 V (at least 0 V) | CI run |
+| Cell current | within 3 % of 4 iref | -2.52 to +2.52 % at the corners, -2.51 to +2.57 % at the crossings | CI run; crossed_cascode on 98c8bb1 |
+| Cascode gate ripple | at most 10 mV | 44 to 72 mV at the bias and 94 to 112 mV at the far cell at full code, 71 to 96 mV and 89 to 118 mV at (63,0), missed | CI run |
+| Drain compression at (63,63) | at most 0.2 dB | -0.170, -0.058 and -0.152 dB | CI run (model.compression_db) |
 | Balun loss | at most 1.0 dB | 0.67 dB on the circuits of commit d917004, not rerun | make balun |
 | TSPC counter toggle rate | at least 2.26 GHz at slow_cold | divides | clkgen_divider_margin row |
 | Supply resonance peak | at most 6.3 ohm | 5.55 ohm at worst | supply_impedance row |
-| Transistors in a transmitter deck | | 3,321 (clock generator 247, arrays 2 x 1,499, bias 52) | counted from the netlists |
-| Whole CI | at most 45 min on 8 cores, and 200 CPU min | not recorded: the run had not finished after 86 min on 8 cores, so both are missed | `/usr/bin/time -v bash .ci/run` on a fresh clone of 28db696 |
+| Transistors in a transmitter deck | | 3,327 (clock generator 247, arrays 2 x 1,499, bias 82) | counted from the netlists |
+| Whole CI | at most 45 min on 8 cores, and 200 CPU min | 269.7 CPU min (16,050 s user and 133 s system) and 82.4 min on 8 cores, both missed | `/usr/bin/time -v bash .ci/run` on a fresh clone of 95eacca |
 
-The CI run of commit 28db696 had not finished after 86 minutes on the eight cores, with two model-bench runs beside it for part of that time, when this was written, so its CPU time and its deck-by-deck cost are not recorded here. The model bench alone took 2,358 CPU s at slow_cold in a `signoff sim` run on the same commit beside the CI run, against about 700 s a corner before this step.
+The run cost of the CI run of commit 95eacca is given deck by deck below. Each run is single-threaded and four ran at once on the eight cores, so a run's wall time, from its deck's start to its last file, bounds its CPU time from above. The model benches write the CPU time of each of their decks, which is given where it is known.
+
+| Deck | Simulated ns | Runs (seconds each) | Minutes |
+|---|---|---|---|
+| tx_quadrants | 89.3 | 3 (674, 629 and 660 s wall) | 32.7 |
+| tx_modes | 80.1 | 3 (654, 741 and 710 s wall) | 35.1 |
+| tx_axes | 52.4 | 3 corners and 8 samples (403 to 490 s wall) | 80.5 |
+| model (array_codes, array_carrier, array_carrier_q, tx_model, tx_model_low, the model) | | 3 (1,505, 1,447 and 1,520 CPU s) | 74.5 |
+| model_inl (array_codes, array_carrier, the model) | | 3 (261, 235 and 244 CPU s) | 12.3 |
+| planted faults (model_inl and array_codes at each corner, the decoder) | | 759 s wall for the group | about 17 |
+| array_codes | | 3 (106, 71 and 82 s wall) | 4.3 |
+| decoder_flow and decoder_tb | | 2 (200 and 10 s wall) | 3.5 |
+| the rest: cascode_op, supply_ac, the clock generator's configuration, the layout build and pytest | | | about 10 |
+
+Against the CI run of commit 28db696 (292.9 CPU min, 98.1 min on eight cores), the array decks lost their idle array (doc/failures.md, item 21), which took model_inl from about 540 to about 250 CPU s a corner and the model bench from about 2,130 to about 1,450. The cascode gate line added 30 transistors to every transmitter deck, and the turn-on to (63,0) now holds 12 periods, which added 9.2 simulated ns to each of the eleven tx_axes runs and the three tx_model runs (doc/failures.md, item 23). tx_axes and the model bench are now 58 % of the run. On a two-core machine the run would take about 135 minutes (269.7 CPU minutes over two cores), over the 120 minutes that CI may take there; that is an estimate, not a run.
 
 ## 6 Use
 
