@@ -269,9 +269,9 @@ or layout (the routed decoder).
 
 The drain efficiency and image rejection under mismatch miss their stretch
 rows, which are printed and gate nothing. The cascode margin row is the
-project's own. irr_db read 1.73 dB lower with the sign-off solver settings
-than with a converged run at typical on the circuits of commit 28db696
-(make solver), which was not run again on the cascode gate line.
+project's own. irr_db reads 1.84 dB higher with the sign-off solver
+settings than with a converged run at typical (make solver on commit
+95eacca), and read 1.73 dB lower on the circuits of commit 28db696.
 
 5 Curves
 --------

@@ -351,7 +351,9 @@ that covers it.
        met it, for 67 % more.
      - ``make solver``: on the circuits of commit 28db696, within 0.047 dB
        and 0.191 deg (tx_quadrants) and 0.034 dB and 0.106 deg (tx_axes),
-       irr_db 1.73 dB lower than the reference; doc/failures.md item 18.
+       irr_db 1.73 dB lower than the reference; on commit 95eacca within
+       0.047 dB and 0.125 deg and 0.021 dB and 0.061 deg, irr_db 1.84 dB
+       higher; doc/failures.md item 18.
    * - N2
      - The carrier DFT integrated by trapezoids on the simulator's steps,
        up to 0.18 dB off near 50 dBc of image rejection, and its kernel was

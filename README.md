@@ -108,7 +108,7 @@ The figures below were printed by `signoff run` in the `.ci/run` of a fresh clon
 
 The supply row covers the transistors of the transmitter deck, in which the decoder runs as RTL. The routed decoder takes 2.13 mW at the typical Liberty view with every code bit toggling at half the clk_code edges (decoder_flow.power_mw), so the core takes 43.45 mW at typical in all, against the 46 mW of the plan and the specification's 50 mW. The decoder rows sit at the typical corner only, because their benches judge their own corners: the testbench has no device corner, and the flow script times the routed decoder at the slow and the fast corner, each with its own Liberty and a 5 % derate.
 
-The stretch row of image rejection under mismatch is missed by 0.76 dB in sample 1 (39.2 dBc). The same draw read 40.4 dBc with the cascode gates on vdd, and the samples now also draw the seven replica cascodes, the lvt shunt and the new main diode. irr_db reads about 1.7 dB lower with the sign-off solver settings than with a converged run on the circuits of commit 28db696 (make solver), which was not run again on these circuits.
+The stretch row of image rejection under mismatch is missed by 0.76 dB in sample 1 (39.2 dBc). The same draw read 40.4 dBc with the cascode gates on vdd, and the samples now also draw the seven replica cascodes, the lvt shunt and the new main diode. irr_db reads 1.84 dB higher at typical with the sign-off solver settings than with a converged run on these circuits (make solver, section 4), where it read 1.73 dB lower on the circuits of commit 28db696, so the solver moves it by about 2 dB either way near 47 dBc.
 
 Both configurations ended `SIGNOFF PASS` in that run, with every row at every corner and on the eight mismatch samples passed and every planted fault caught: thermometer_rows_array by array_inl (7.00 LSB), thermometer_rows_model by inl (7.63 to 7.68 LSB) and decoder_off_by_one by the decoder testbench. The clock generator's own configuration (`signoff/clkgen.toml`) judges it on its layout as listed below.
 | Check | Result |
@@ -133,7 +133,8 @@ The design runs below are make targets or single benches run with `signoff sim`,
 | cascode gate line, bias_ac | typical, slow_cold, fast_hot | vbias recovers with 6.35, 6.79 and 5.97 ns (6.19, 6.52 and 5.71 ns with the gates on vdd); path isolation 46.3, 49.8 and 42.6 dB | 98c8bb1 |
 | tx_quadrants (`signoff sim`, no mismatch samples) | typical, slow_cold, fast_hot | pout_dbm 7.73, 7.02 and 7.99 dBm; casc_margin_v 0.313, 0.272 and 0.496 V; supply_mw 41.32, 32.05 and 48.73 mW; vcasc ripple 54.6, 71.6 and 44.4 mV at the bias and 107.3, 94.1 and 112.5 mV at the far cell; every segment settled; 678, 616 and 750 CPU s | 98c8bb1 |
 | make crossed_tx_power (tx_quadrants, iref at 47.5 uA) | slow_cold | pout_dbm 6.654 dBm against the 6.8 dBm budget; casc_margin_v 0.305 V; supply_mw 31.08 mW | 98c8bb1 |
-| make crossed_tx_margin (tx_quadrants) | ff, 85 C, 1.62 V | casc_margin_v 0.188 V, pout_dbm 7.33 dBm, every segment settled | the line with 30 pF at the bias, before the 20 pF of 98c8bb1; not run on 98c8bb1 |
+| make crossed_tx_margin (tx_quadrants) | ff, 85 C, 1.62 V | casc_margin_v 0.190 V against 0.05 V, casc_trough_v 0.789 V, pout_dbm 7.33 dBm, supply_mw 35.39 mW, every segment settled; 573 CPU s | 95eacca |
+| make solver (tx_quadrants and tx_axes with the sign-off settings against reltol 1e-3, bypass off and xtrtol 1) | typical | normalised segment phasors within 0.047 dB and 0.125 deg (tx_quadrants) and 0.021 dB and 0.061 deg (tx_axes) of the reference, within the rule; pout_dbm moved 0.014 dB; irr_db read 48.73 against 46.89 dBc, 1.84 dB higher with the sign-off settings; the reference took 2,390 CPU s for both decks and the sign-off settings 1,029 s | 95eacca |
 | tx_axes with the turn-on to (63,0) held 8 periods (doc/failures.md, item 23) | slow_cold | (63,0) refused at -0.073 dB; -0.066 dB with the diode's cascode gates straight on vcasc, -0.060 dB with the path resistors halved, -0.066 dB with the main capacitor halved; with the gates on vdd (b5a76aa) settled, 0.015 dB across the window | 98c8bb1 and its variants |
 | tx_axes with the turn-on to (63,0) held 12 periods | slow_cold | irr_db 43.55 dBc, gain imbalance 0.114 dB, phase imbalance 0.130 deg; (63,0) moves 0.004 dB across its window; 444 CPU s | 95eacca |
 | array decks with the idle path merged into one cell 63 times as wide (doc/failures.md, item 21) | typical, slow_cold | array_carrier 221 CPU s against 443 s at slow_cold, and code 16 settles within 0.01 deg; the I table moves by at most 0.024 dB and 0.35 deg against the whole idle array at typical; with reltol 1e-3 the run takes 289 CPU s and moves the entries by up to 0.10 dB and 0.6 deg; model_inl 251 against 535 CPU s, 0.991 LSB clean and 7.70 LSB with the thermometer fault; the model bench at typical 1,431 against 2,126 CPU s | b5a76aa against 938f424 |
@@ -149,7 +150,7 @@ The design runs below are make targets or single benches run with `signoff sim`,
 | decoder power (decoder_flow) | tt_025C_1v80 | power_mw 2.130: sequential 0.759, combinational 0.712 and clock tree 0.660 mW; 1.407 mW at OpenSTA's default activity of 0.1 | 28db696 |
 | clkgen_quad over eight samples, each sign state (the row clkgen_quadrature_mismatch) | typical | 0.814, 1.044, 0.802, 1.067, 1.482, 0.776, 1.267 and 0.827 deg; the worst state has a sign at 1 in five of the eight; 215 CPU s | the clock generator of commit 6023177, unchanged |
 
-The runs make settle, make superposition, make balun, make noise, make offsets and make iref were made on the circuits of commit 6023177 or earlier, before the fixture took its vss bond wires, the decoupling and vbias strap changed and the cascode gates moved to their line, and were not run again. Their figures are in the git history of this file. make solver, make supply and the clock generator and decoder parts of `make crossed` were not run on the circuits of commit 98c8bb1 either; supply_ac runs in CI (section 3).
+The runs make settle, make superposition, make balun, make noise, make offsets and make iref were made on the circuits of commit 6023177 or earlier, before the fixture took its vss bond wires, the decoupling and vbias strap changed and the cascode gates moved to their line, and were not run again. Their figures are in the git history of this file. make supply and the clock generator and decoder parts of `make crossed` were not run on the circuits of commit 98c8bb1 either; supply_ac runs in CI (section 3).
 
 ## 5 Budgets
 
