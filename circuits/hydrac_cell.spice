@@ -33,8 +33,9 @@ XMSN csn gn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * Cascode gate on the replica line of hydrac_bias, which sets the source near
 * 0.40 V at every corner the supply allows. At 1.62 V and -40 C the line sits
-* near vdd and the width holds the source above 0.35 V. Four fingers halve
-* the drain area.
+* near vdd and the width holds the source above 0.35 V. l = 0.6 um keeps the
+* threshold up fast, hot and at 1.62 V, where the margin is smallest. Four
+* fingers halve the drain area.
 XMCP outp vcasc csp vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
 XMCN outn vcasc csn vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.6 nf=4 ad=9.6 as=14.4 pd=35.2 ps=52.8
 

@@ -309,8 +309,9 @@ that covers it.
      - serious
      - The cell stays at 200 uA, 4 times iref, because cascode_op leaves
        only 0.032 V of margin at ff, 85 C and 1.62 V. The line and the new
-       vbias diode take 2.66 mW more, 41.32 mW of transistors and 2.13 mW
-       of decoder at typical against the 46 mW budget.
+       vbias diode take about 1.8 mW more: 41.32 mW of transistors (39.54 mW
+       in the CI run of commit 28db696) and 2.13 mW of decoder at typical
+       against the 46 mW budget.
      - Rows ``cascode_margin`` and ``supply_power``; the decoder's power
        from decoder_flow.
    * - P3

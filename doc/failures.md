@@ -144,6 +144,6 @@ Two figures are worse than with the gates on vdd. The line still ripples by 44 t
 
 ## 23. Turn-on to (63,0) unsettled at slow_cold with the cascode gate line
 
-With the line of item 22, tx_axes at slow_cold refused (63,0): its carrier moved by -0.073 dB from the first to the last two periods of its 8-period window, against 0.05 dB. The far I cell's current rose to 51.4 uA (per period average) two periods after the turn-on and fell to 50.1 uA by the end of the hold, while vcasc had settled within 1 mV. The main vbias node took a kick of +4.1 mV from the 63 tails and recovered with about 1.5 carrier periods, and vbias_i lagged it through the path filter. With the gates on vdd (commit b5a76aa) the same run kicked vbias by +2.0 mV, recovered within one period, and the window moved by about 0.015 dB. The new main diode's tails sit at the cells' drain voltage, which at slow_cold leaves them little headroom. Taking the diode's cascode gates straight from vcasc read -0.066 dB, halving the path resistors -0.060 dB and halving the main capacitor -0.066 dB, so none of them was kept.
+With the line of item 22, tx_axes at slow_cold (signoff sim on commit 98c8bb1, the per-period figures below read from its waveform) refused (63,0): its carrier moved by -0.073 dB from the first to the last two periods of its 8-period window, against 0.05 dB. The far I cell's current rose to 51.4 uA (per period average) two periods after the turn-on and fell to 50.1 uA by the end of the hold, while vcasc had settled within 1 mV. The main vbias node took a kick of +4.1 mV from the 63 tails and recovered with about 1.5 carrier periods, and vbias_i lagged it through the path filter. With the gates on vdd (commit b5a76aa) the same run kicked vbias by +2.0 mV, recovered within one period, and the window moved by about 0.015 dB. The new main diode's tails sit at the cells' drain voltage, which at slow_cold leaves them little headroom. Taking the diode's cascode gates straight from vcasc read -0.066 dB, halving the path resistors -0.060 dB and halving the main capacitor -0.066 dB, so none of them was kept.
 
 Fix: the turn-on to (63,0) holds 12 periods in tx_axes, tx_model and tx_superposition, as the turn-on to full code already does. This costs about 9 simulated ns on each of those runs.
