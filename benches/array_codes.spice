@@ -26,11 +26,11 @@ iiref vdd   iref  50u
 riref vdd   iref  1meg
 
 * ----------------------------------------------------------------------------
-* Bias and array, lo_p high and full range
+* Bias and array, the inverted pulse lines holding the p switches on, full range
 * ----------------------------------------------------------------------------
 xbias iref vbias_i vbias_q vcasc vdd 0 hydrac_bias
 
-xarr outp outn vdd 0 vdd vbias_i vcasc
+xarr outp outn 0 vdd vdd vbias_i vcasc
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47

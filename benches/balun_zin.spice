@@ -17,7 +17,8 @@
 .param seg3_i = 0    seg3_q = 0    seg3_r = 1
 .param seg4_i = 0    seg4_q = 0    seg4_r = 1
 .param seg5_i = 0    seg5_q = 0    seg5_r = 1
-.param seg1_h = 3   seg2_h = 3   seg3_h = 3   seg4_h = 3
+.param seg6_i = 0    seg6_q = 0    seg6_r = 1
+.param seg1_h = 3   seg2_h = 3   seg3_h = 3   seg4_h = 3   seg5_h = 3
 .param i_test     = 2m
 .param t_stop     = {16*t_carrier}
 

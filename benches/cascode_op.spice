@@ -18,7 +18,8 @@ riref vdd  irefs 1meg
 viref irefs iref 0
 
 xbias iref vbias_i vbias_q vcasc vdd 0 hydrac_bias
-xdut  pat pap vdd 0 vdd vdd vbias_i vcasc vdd 0 hydrac_cell
+* lob_p low and en_b low: the p switch is on
+xdut  pat pap 0 vdd 0 vdd vbias_i vcasc vdd 0 hydrac_cell
 
 .control
 op

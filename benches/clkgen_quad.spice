@@ -37,8 +37,9 @@ XMP2 out  mid  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16 
 XMN2 out  mid  vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 .ends sign_buffer
 
-* Pulse line, 650 um in five RC sections, ending in 63 unit-cell NAND2 gates
-* whose other input is high
+* Pulse line, 650 um in five RC sections, ending in the switch-gate drivers
+* of 63 enabled unit cells. The line carries the pulse inverted, so every
+* measure below reads a pulse from its fall to its rise: r_ names its leading edge.
 .subckt pulse_line in far vdd vss
 R1   in   n1   13
 C1   n1   vss  26f
@@ -50,10 +51,8 @@ R4   n3   n4   13
 C4   n4   vss  26f
 R5   n4   far  13
 C5   far  vss  26f
-XMP1 y    far  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMP2 y    vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMN1 y    far  s1   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMN2 s1   vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
+XMP1 y    far  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 m=63
+XMN1 y    far  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42 m=63
 .ends pulse_line
 
 * ----------------------------------------------------------------------------
@@ -103,41 +102,41 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 * Pulse centres at the far ends
 * ----------------------------------------------------------------------------
 
-.meas tran r_ip_a when v(far_ip)=vmid rise=1 td=ts_a
-.meas tran f_ip_a when v(far_ip)=vmid fall=1 td=ts_a
-.meas tran r_in_a when v(far_in)=vmid rise=1 td=ts_a
-.meas tran f_in_a when v(far_in)=vmid fall=1 td=ts_a
-.meas tran r_qp_a when v(far_qp)=vmid rise=1 td=ts_a
-.meas tran f_qp_a when v(far_qp)=vmid fall=1 td=ts_a
-.meas tran r_qn_a when v(far_qn)=vmid rise=1 td=ts_a
-.meas tran f_qn_a when v(far_qn)=vmid fall=1 td=ts_a
+.meas tran r_ip_a when v(far_ip)=vmid fall=1 td=ts_a
+.meas tran f_ip_a when v(far_ip)=vmid rise=1 td=ts_a
+.meas tran r_in_a when v(far_in)=vmid fall=1 td=ts_a
+.meas tran f_in_a when v(far_in)=vmid rise=1 td=ts_a
+.meas tran r_qp_a when v(far_qp)=vmid fall=1 td=ts_a
+.meas tran f_qp_a when v(far_qp)=vmid rise=1 td=ts_a
+.meas tran r_qn_a when v(far_qn)=vmid fall=1 td=ts_a
+.meas tran f_qn_a when v(far_qn)=vmid rise=1 td=ts_a
 
-.meas tran r_ip_b when v(far_ip)=vmid rise=1 td=ts_b
-.meas tran f_ip_b when v(far_ip)=vmid fall=1 td=ts_b
-.meas tran r_in_b when v(far_in)=vmid rise=1 td=ts_b
-.meas tran f_in_b when v(far_in)=vmid fall=1 td=ts_b
-.meas tran r_qp_b when v(far_qp)=vmid rise=1 td=ts_b
-.meas tran f_qp_b when v(far_qp)=vmid fall=1 td=ts_b
-.meas tran r_qn_b when v(far_qn)=vmid rise=1 td=ts_b
-.meas tran f_qn_b when v(far_qn)=vmid fall=1 td=ts_b
+.meas tran r_ip_b when v(far_ip)=vmid fall=1 td=ts_b
+.meas tran f_ip_b when v(far_ip)=vmid rise=1 td=ts_b
+.meas tran r_in_b when v(far_in)=vmid fall=1 td=ts_b
+.meas tran f_in_b when v(far_in)=vmid rise=1 td=ts_b
+.meas tran r_qp_b when v(far_qp)=vmid fall=1 td=ts_b
+.meas tran f_qp_b when v(far_qp)=vmid rise=1 td=ts_b
+.meas tran r_qn_b when v(far_qn)=vmid fall=1 td=ts_b
+.meas tran f_qn_b when v(far_qn)=vmid rise=1 td=ts_b
 
-.meas tran r_ip_c when v(far_ip)=vmid rise=1 td=ts_c
-.meas tran f_ip_c when v(far_ip)=vmid fall=1 td=ts_c
-.meas tran r_in_c when v(far_in)=vmid rise=1 td=ts_c
-.meas tran f_in_c when v(far_in)=vmid fall=1 td=ts_c
-.meas tran r_qp_c when v(far_qp)=vmid rise=1 td=ts_c
-.meas tran f_qp_c when v(far_qp)=vmid fall=1 td=ts_c
-.meas tran r_qn_c when v(far_qn)=vmid rise=1 td=ts_c
-.meas tran f_qn_c when v(far_qn)=vmid fall=1 td=ts_c
+.meas tran r_ip_c when v(far_ip)=vmid fall=1 td=ts_c
+.meas tran f_ip_c when v(far_ip)=vmid rise=1 td=ts_c
+.meas tran r_in_c when v(far_in)=vmid fall=1 td=ts_c
+.meas tran f_in_c when v(far_in)=vmid rise=1 td=ts_c
+.meas tran r_qp_c when v(far_qp)=vmid fall=1 td=ts_c
+.meas tran f_qp_c when v(far_qp)=vmid rise=1 td=ts_c
+.meas tran r_qn_c when v(far_qn)=vmid fall=1 td=ts_c
+.meas tran f_qn_c when v(far_qn)=vmid rise=1 td=ts_c
 
-.meas tran r_ip_d when v(far_ip)=vmid rise=1 td=ts_d
-.meas tran f_ip_d when v(far_ip)=vmid fall=1 td=ts_d
-.meas tran r_in_d when v(far_in)=vmid rise=1 td=ts_d
-.meas tran f_in_d when v(far_in)=vmid fall=1 td=ts_d
-.meas tran r_qp_d when v(far_qp)=vmid rise=1 td=ts_d
-.meas tran f_qp_d when v(far_qp)=vmid fall=1 td=ts_d
-.meas tran r_qn_d when v(far_qn)=vmid rise=1 td=ts_d
-.meas tran f_qn_d when v(far_qn)=vmid fall=1 td=ts_d
+.meas tran r_ip_d when v(far_ip)=vmid fall=1 td=ts_d
+.meas tran f_ip_d when v(far_ip)=vmid rise=1 td=ts_d
+.meas tran r_in_d when v(far_in)=vmid fall=1 td=ts_d
+.meas tran f_in_d when v(far_in)=vmid rise=1 td=ts_d
+.meas tran r_qp_d when v(far_qp)=vmid fall=1 td=ts_d
+.meas tran f_qp_d when v(far_qp)=vmid rise=1 td=ts_d
+.meas tran r_qn_d when v(far_qn)=vmid fall=1 td=ts_d
+.meas tran f_qn_d when v(far_qn)=vmid rise=1 td=ts_d
 
 .meas tran c_ip_a param='r_ip_a+0.5*period(f_ip_a-r_ip_a)'
 .meas tran c_in_a param='r_in_a+0.5*period(f_in_a-r_in_a)'
@@ -205,8 +204,8 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 * sign_q changes.
 .meas tran t_ph0_1 when v(xclk.ph0)=vmid rise=1 td=ts_a
 .meas tran t_ph0_2 when v(xclk.ph0)=vmid rise=2 td=ts_a
-.meas tran t_qp_1  when v(far_qp)=vmid   rise=1 td=ts_a
-.meas tran t_qp_2  when v(far_qp)=vmid   rise=2 td=ts_a
+.meas tran t_qp_1  when v(far_qp)=vmid   fall=1 td=ts_a
+.meas tran t_qp_2  when v(far_qp)=vmid   fall=2 td=ts_a
 .meas tran divide_ok param='abs(t_ph0_2-t_ph0_1-tlo)<0.01*tlo && abs(t_qp_2-t_qp_1-tlo)<0.01*tlo ? 1 : 0'
 
 .end

@@ -11,7 +11,7 @@ HYDRAC clock generator start-up from a supply ramp
 * so the counter starts in whatever state the ramp leaves it. Counting
 * starts when the supply reaches 90 %, and the run lasts 32 clock periods
 * after that, so that a line that divides from the 8th period on still
-* rises six times.
+* starts six pulses.
 .param fclk   = 1735.68e6
 .param tclk   = {1/fclk}
 .param tlo    = {4*tclk}
@@ -37,8 +37,9 @@ XMP2 out  mid  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16 
 XMN2 out  mid  vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 .ends sign_buffer
 
-* Pulse line, 650 um in five RC sections, ending in 63 unit-cell NAND2 gates
-* whose other input is high
+* Pulse line, 650 um in five RC sections, ending in the switch-gate drivers
+* of 63 enabled unit cells. The line carries the pulse inverted, so every
+* measure below reads a pulse from its fall to its rise: r_ names its leading edge.
 .subckt pulse_line in far vdd vss
 R1   in   n1   13
 C1   n1   vss  26f
@@ -50,10 +51,8 @@ R4   n3   n4   13
 C4   n4   vss  26f
 R5   n4   far  13
 C5   far  vss  26f
-XMP1 y    far  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMP2 y    vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMN1 y    far  s1   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMN2 s1   vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
+XMP1 y    far  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 m=63
+XMN1 y    far  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42 m=63
 .ends pulse_line
 
 * ----------------------------------------------------------------------------
@@ -95,42 +94,42 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 .tran 5p {tstop}
 
 * ----------------------------------------------------------------------------
-* Pulse rises at the far ends after the supply reaches 90 %
+* Pulse leading edges at the far ends after the supply reaches 90 %
 * ----------------------------------------------------------------------------
 
-.meas tran r_ip_1 when v(far_ip)=vmid rise=1 td=t90
-.meas tran r_ip_2 when v(far_ip)=vmid rise=2 td=t90
-.meas tran r_ip_3 when v(far_ip)=vmid rise=3 td=t90
-.meas tran r_ip_4 when v(far_ip)=vmid rise=4 td=t90
-.meas tran r_ip_5 when v(far_ip)=vmid rise=5 td=t90
-.meas tran r_ip_6 when v(far_ip)=vmid rise=6 td=t90
+.meas tran r_ip_1 when v(far_ip)=vmid fall=1 td=t90
+.meas tran r_ip_2 when v(far_ip)=vmid fall=2 td=t90
+.meas tran r_ip_3 when v(far_ip)=vmid fall=3 td=t90
+.meas tran r_ip_4 when v(far_ip)=vmid fall=4 td=t90
+.meas tran r_ip_5 when v(far_ip)=vmid fall=5 td=t90
+.meas tran r_ip_6 when v(far_ip)=vmid fall=6 td=t90
 
-.meas tran r_qn_1 when v(far_qn)=vmid rise=1 td=t90
-.meas tran r_qn_2 when v(far_qn)=vmid rise=2 td=t90
-.meas tran r_qn_3 when v(far_qn)=vmid rise=3 td=t90
-.meas tran r_qn_4 when v(far_qn)=vmid rise=4 td=t90
-.meas tran r_qn_5 when v(far_qn)=vmid rise=5 td=t90
-.meas tran r_qn_6 when v(far_qn)=vmid rise=6 td=t90
+.meas tran r_qn_1 when v(far_qn)=vmid fall=1 td=t90
+.meas tran r_qn_2 when v(far_qn)=vmid fall=2 td=t90
+.meas tran r_qn_3 when v(far_qn)=vmid fall=3 td=t90
+.meas tran r_qn_4 when v(far_qn)=vmid fall=4 td=t90
+.meas tran r_qn_5 when v(far_qn)=vmid fall=5 td=t90
+.meas tran r_qn_6 when v(far_qn)=vmid fall=6 td=t90
 
-.meas tran r_in_1 when v(far_in)=vmid rise=1 td=t90
-.meas tran r_in_2 when v(far_in)=vmid rise=2 td=t90
-.meas tran r_in_3 when v(far_in)=vmid rise=3 td=t90
-.meas tran r_in_4 when v(far_in)=vmid rise=4 td=t90
-.meas tran r_in_5 when v(far_in)=vmid rise=5 td=t90
-.meas tran r_in_6 when v(far_in)=vmid rise=6 td=t90
+.meas tran r_in_1 when v(far_in)=vmid fall=1 td=t90
+.meas tran r_in_2 when v(far_in)=vmid fall=2 td=t90
+.meas tran r_in_3 when v(far_in)=vmid fall=3 td=t90
+.meas tran r_in_4 when v(far_in)=vmid fall=4 td=t90
+.meas tran r_in_5 when v(far_in)=vmid fall=5 td=t90
+.meas tran r_in_6 when v(far_in)=vmid fall=6 td=t90
 
-.meas tran r_qp_1 when v(far_qp)=vmid rise=1 td=t90
-.meas tran r_qp_2 when v(far_qp)=vmid rise=2 td=t90
-.meas tran r_qp_3 when v(far_qp)=vmid rise=3 td=t90
-.meas tran r_qp_4 when v(far_qp)=vmid rise=4 td=t90
-.meas tran r_qp_5 when v(far_qp)=vmid rise=5 td=t90
-.meas tran r_qp_6 when v(far_qp)=vmid rise=6 td=t90
+.meas tran r_qp_1 when v(far_qp)=vmid fall=1 td=t90
+.meas tran r_qp_2 when v(far_qp)=vmid fall=2 td=t90
+.meas tran r_qp_3 when v(far_qp)=vmid fall=3 td=t90
+.meas tran r_qp_4 when v(far_qp)=vmid fall=4 td=t90
+.meas tran r_qp_5 when v(far_qp)=vmid fall=5 td=t90
+.meas tran r_qp_6 when v(far_qp)=vmid fall=6 td=t90
 
 * ----------------------------------------------------------------------------
 * Start of division on each line
 * ----------------------------------------------------------------------------
 
-* A line divides from its rise m on when every later rise of the run
+* A line divides from its pulse m on when every later pulse of the run
 * follows one carrier period after the one before. A runt or a skipped
 * pulse breaks the chain, and a line that never settles takes the end of
 * the run. ngspice expands only the first call of a .func in an expression,
@@ -184,8 +183,8 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 * ----------------------------------------------------------------------------
 
 * At signs (0,0) lo_qn follows lo_ip by one clock period, lo_in by two and
-* lo_qp by three, as ph90, ph180 and ph270 follow ph0. The last rises of
-* the run are compared.
+* lo_qp by three, as ph90, ph180 and ph270 follow ph0. The last leading
+* edges of the run are compared.
 .meas tran lag_qn param='lag(r_qn_6-r_ip_6,1)'
 .meas tran lag_in param='lag(r_in_6-r_ip_6,2)'
 .meas tran lag_qp param='lag(r_qp_6-r_ip_6,3)'

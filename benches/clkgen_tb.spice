@@ -37,8 +37,9 @@ XMP2 out  mid  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16 
 XMN2 out  mid  vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 .ends sign_buffer
 
-* Pulse line, 650 um in five RC sections, ending in 63 unit-cell NAND2 gates
-* whose other input is high. The gates present about 2.7 fF each.
+* Pulse line, 650 um in five RC sections, ending in the switch-gate drivers
+* of 63 enabled unit cells. The line carries the pulse inverted, so every
+* measure below reads a pulse from its fall to its rise: r_ and rise_ name its leading edge.
 .subckt pulse_line in far vdd vss
 R1   in   n1   13
 C1   n1   vss  26f
@@ -50,10 +51,8 @@ R4   n3   n4   13
 C4   n4   vss  26f
 R5   n4   far  13
 C5   far  vss  26f
-XMP1 y    far  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMP2 y    vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMN1 y    far  s1   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
-XMN2 s1   vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=63
+XMP1 y    far  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 m=63
+XMN1 y    far  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42 m=63
 .ends pulse_line
 
 * ----------------------------------------------------------------------------
@@ -105,14 +104,14 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 * ----------------------------------------------------------------------------
 
 * mid-supply crossings at the far ends, from the third carrier cycle
-.meas tran r_ip_a when v(far_ip)=vmid rise=1 td=ts_a
-.meas tran f_ip_a when v(far_ip)=vmid fall=1 td=ts_a
-.meas tran r_in_a when v(far_in)=vmid rise=1 td=ts_a
-.meas tran f_in_a when v(far_in)=vmid fall=1 td=ts_a
-.meas tran r_qp_a when v(far_qp)=vmid rise=1 td=ts_a
-.meas tran f_qp_a when v(far_qp)=vmid fall=1 td=ts_a
-.meas tran r_qn_a when v(far_qn)=vmid rise=1 td=ts_a
-.meas tran f_qn_a when v(far_qn)=vmid fall=1 td=ts_a
+.meas tran r_ip_a when v(far_ip)=vmid fall=1 td=ts_a
+.meas tran f_ip_a when v(far_ip)=vmid rise=1 td=ts_a
+.meas tran r_in_a when v(far_in)=vmid fall=1 td=ts_a
+.meas tran f_in_a when v(far_in)=vmid rise=1 td=ts_a
+.meas tran r_qp_a when v(far_qp)=vmid fall=1 td=ts_a
+.meas tran f_qp_a when v(far_qp)=vmid rise=1 td=ts_a
+.meas tran r_qn_a when v(far_qn)=vmid fall=1 td=ts_a
+.meas tran f_qn_a when v(far_qn)=vmid rise=1 td=ts_a
 
 * widths
 .meas tran width_ip_ps param='period(f_ip_a-r_ip_a)/1p'
@@ -140,14 +139,14 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 .meas tran quad_error_deg param='max(max(abs(e_ip_a-m_a),abs(e_in_a-m_a)),max(abs(e_qp_a-m_a),abs(e_qn_a-m_a)))'
 
 * 10-90% edges at the far ends
-.meas tran rise_ip trig v(far_ip) val=vlow  rise=1 td=ts_a targ v(far_ip) val=vhigh rise=1 td=ts_a
-.meas tran fall_ip trig v(far_ip) val=vhigh fall=1 td=ts_a targ v(far_ip) val=vlow  fall=1 td=ts_a
-.meas tran rise_in trig v(far_in) val=vlow  rise=1 td=ts_a targ v(far_in) val=vhigh rise=1 td=ts_a
-.meas tran fall_in trig v(far_in) val=vhigh fall=1 td=ts_a targ v(far_in) val=vlow  fall=1 td=ts_a
-.meas tran rise_qp trig v(far_qp) val=vlow  rise=1 td=ts_a targ v(far_qp) val=vhigh rise=1 td=ts_a
-.meas tran fall_qp trig v(far_qp) val=vhigh fall=1 td=ts_a targ v(far_qp) val=vlow  fall=1 td=ts_a
-.meas tran rise_qn trig v(far_qn) val=vlow  rise=1 td=ts_a targ v(far_qn) val=vhigh rise=1 td=ts_a
-.meas tran fall_qn trig v(far_qn) val=vhigh fall=1 td=ts_a targ v(far_qn) val=vlow  fall=1 td=ts_a
+.meas tran rise_ip trig v(far_ip) val=vhigh fall=1 td=ts_a targ v(far_ip) val=vlow  fall=1 td=ts_a
+.meas tran fall_ip trig v(far_ip) val=vlow  rise=1 td=ts_a targ v(far_ip) val=vhigh rise=1 td=ts_a
+.meas tran rise_in trig v(far_in) val=vhigh fall=1 td=ts_a targ v(far_in) val=vlow  fall=1 td=ts_a
+.meas tran fall_in trig v(far_in) val=vlow  rise=1 td=ts_a targ v(far_in) val=vhigh rise=1 td=ts_a
+.meas tran rise_qp trig v(far_qp) val=vhigh fall=1 td=ts_a targ v(far_qp) val=vlow  fall=1 td=ts_a
+.meas tran fall_qp trig v(far_qp) val=vlow  rise=1 td=ts_a targ v(far_qp) val=vhigh rise=1 td=ts_a
+.meas tran rise_qn trig v(far_qn) val=vhigh fall=1 td=ts_a targ v(far_qn) val=vlow  fall=1 td=ts_a
+.meas tran fall_qn trig v(far_qn) val=vlow  rise=1 td=ts_a targ v(far_qn) val=vhigh rise=1 td=ts_a
 .meas tran rise_ip_ps param='rise_ip/1p'
 .meas tran fall_ip_ps param='fall_ip/1p'
 .meas tran rise_in_ps param='rise_in/1p'
@@ -161,14 +160,14 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 * Signs (1,0), lo_ip and lo_in exchange windows
 * ----------------------------------------------------------------------------
 
-.meas tran r_ip_b when v(far_ip)=vmid rise=1 td=ts_b
-.meas tran f_ip_b when v(far_ip)=vmid fall=1 td=ts_b
-.meas tran r_in_b when v(far_in)=vmid rise=1 td=ts_b
-.meas tran f_in_b when v(far_in)=vmid fall=1 td=ts_b
-.meas tran r_qp_b when v(far_qp)=vmid rise=1 td=ts_b
-.meas tran f_qp_b when v(far_qp)=vmid fall=1 td=ts_b
-.meas tran r_qn_b when v(far_qn)=vmid rise=1 td=ts_b
-.meas tran f_qn_b when v(far_qn)=vmid fall=1 td=ts_b
+.meas tran r_ip_b when v(far_ip)=vmid fall=1 td=ts_b
+.meas tran f_ip_b when v(far_ip)=vmid rise=1 td=ts_b
+.meas tran r_in_b when v(far_in)=vmid fall=1 td=ts_b
+.meas tran f_in_b when v(far_in)=vmid rise=1 td=ts_b
+.meas tran r_qp_b when v(far_qp)=vmid fall=1 td=ts_b
+.meas tran f_qp_b when v(far_qp)=vmid rise=1 td=ts_b
+.meas tran r_qn_b when v(far_qn)=vmid fall=1 td=ts_b
+.meas tran f_qn_b when v(far_qn)=vmid rise=1 td=ts_b
 
 .meas tran c_ip_b param='r_ip_b+0.5*period(f_ip_b-r_ip_b)'
 .meas tran c_in_b param='r_in_b+0.5*period(f_in_b-r_in_b)'
@@ -190,14 +189,14 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 * Signs (0,1), lo_qp and lo_qn exchange windows
 * ----------------------------------------------------------------------------
 
-.meas tran r_ip_c when v(far_ip)=vmid rise=1 td=ts_c
-.meas tran f_ip_c when v(far_ip)=vmid fall=1 td=ts_c
-.meas tran r_in_c when v(far_in)=vmid rise=1 td=ts_c
-.meas tran f_in_c when v(far_in)=vmid fall=1 td=ts_c
-.meas tran r_qp_c when v(far_qp)=vmid rise=1 td=ts_c
-.meas tran f_qp_c when v(far_qp)=vmid fall=1 td=ts_c
-.meas tran r_qn_c when v(far_qn)=vmid rise=1 td=ts_c
-.meas tran f_qn_c when v(far_qn)=vmid fall=1 td=ts_c
+.meas tran r_ip_c when v(far_ip)=vmid fall=1 td=ts_c
+.meas tran f_ip_c when v(far_ip)=vmid rise=1 td=ts_c
+.meas tran r_in_c when v(far_in)=vmid fall=1 td=ts_c
+.meas tran f_in_c when v(far_in)=vmid rise=1 td=ts_c
+.meas tran r_qp_c when v(far_qp)=vmid fall=1 td=ts_c
+.meas tran f_qp_c when v(far_qp)=vmid rise=1 td=ts_c
+.meas tran r_qn_c when v(far_qn)=vmid fall=1 td=ts_c
+.meas tran f_qn_c when v(far_qn)=vmid rise=1 td=ts_c
 
 .meas tran c_ip_c param='r_ip_c+0.5*period(f_ip_c-r_ip_c)'
 .meas tran c_in_c param='r_in_c+0.5*period(f_in_c-r_in_c)'
@@ -222,8 +221,8 @@ XLQN  drv_qn  far_qn  vdd_tb   0  pulse_line
 * counter period at ph0 and over two lo_ip pulses
 .meas tran t_ph0_1 when v(xclk.ph0)=vmid rise=1 td=ts_a
 .meas tran t_ph0_2 when v(xclk.ph0)=vmid rise=2 td=ts_a
-.meas tran t_ip_1  when v(far_ip)=vmid    rise=1 td=ts_a
-.meas tran t_ip_3  when v(far_ip)=vmid    rise=3 td=ts_a
+.meas tran t_ip_1  when v(far_ip)=vmid    fall=1 td=ts_a
+.meas tran t_ip_3  when v(far_ip)=vmid    fall=3 td=ts_a
 .meas tran ph0_period_ns param='(t_ph0_2-t_ph0_1)/1n'
 .meas tran lo_period_ns  param='(t_ip_3-t_ip_1)/2n'
 .meas tran divide_ok     param='abs(ph0_period_ns*1n-tlo)<0.01*tlo && abs(lo_period_ns*1n-tlo)<0.01*tlo ? 1 : 0'

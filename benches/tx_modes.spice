@@ -17,7 +17,8 @@
 .param seg3_i = 0    seg3_q = 0    seg3_r = 1
 .param seg4_i = 0    seg4_q = 0    seg4_r = 1
 .param seg5_i = 0    seg5_q = 0    seg5_r = 1
-.param seg1_h = 3   seg2_h = 3   seg3_h = 2   seg4_h = 2
+.param seg6_i = 0    seg6_q = 0    seg6_r = 1
+.param seg1_h = 3   seg2_h = 3   seg3_h = 2   seg4_h = 2   seg5_h = 2
 .param t_stop = {t_capture + (seg1_h+seg2_h+seg3_h)*t_code + 1n}
 
 .include tx_run.spice

@@ -40,16 +40,16 @@ riref vdd   iref 1meg noisy=0
 xbias iref vbias_i vbias_q vcasc vdd 0 hydrac_bias
 
 * ----------------------------------------------------------------------------
-* I array on towards drain p, Q array idle
+* I array on towards drain p, Q array idle (the pulse lines are inverted)
 * ----------------------------------------------------------------------------
-xarr_i drain_p drain_n vdd 0 vdd vbias_i vcasc
+xarr_i drain_p drain_n 0 vdd vdd vbias_i vcasc
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd 0 hydrac_array
 
-xarr_q drain_p drain_n 0 0 vdd vbias_q vcasc
+xarr_q drain_p drain_n vdd vdd vdd vbias_q vcasc
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

@@ -17,7 +17,8 @@
 .param seg2_i = 0    seg2_q = 63   seg2_r = 1   seg2_h = 4
 .param seg3_i = 63   seg3_q = 63   seg3_r = 1   seg3_h = 4
 .param seg4_i = 63   seg4_q = 63   seg4_r = 1   seg4_h = 4
-.param seg5_i = 63   seg5_q = 63   seg5_r = 1
+.param seg5_i = 63   seg5_q = 63   seg5_r = 1   seg5_h = 4
+.param seg6_i = 63   seg6_q = 63   seg6_r = 1
 
 * The run stops 1 ns after the last window, because the capture edges of
 * the slow corner come later.

@@ -14,7 +14,7 @@
 + vdd vss
 
 * ----------------------------------------------------------------------------
-* Pulse lines
+* Pulse lines, carrying the inverted pulses of hydrac_lodrv
 * ----------------------------------------------------------------------------
 rwp1 lo_p lp1 13
 cwp1 lp1 vss 26f
@@ -86,71 +86,73 @@ cwr2 range2 vss 32f
 cwr3 range3 vss 32f
 
 * ----------------------------------------------------------------------------
-* Enable buffers
+* Enable inverters
 * ----------------------------------------------------------------------------
-xeb0 en0 vss vss vdd vdd enb0 sky130_fd_sc_hd__buf_1
-xeb1 en1 vss vss vdd vdd enb1 sky130_fd_sc_hd__buf_1
-xeb2 en2 vss vss vdd vdd enb2 sky130_fd_sc_hd__buf_1
-xeb3 en3 vss vss vdd vdd enb3 sky130_fd_sc_hd__buf_1
-xeb4 en4 vss vss vdd vdd enb4 sky130_fd_sc_hd__buf_1
-xeb5 en5 vss vss vdd vdd enb5 sky130_fd_sc_hd__buf_1
-xeb6 en6 vss vss vdd vdd enb6 sky130_fd_sc_hd__buf_1
-xeb7 en7 vss vss vdd vdd enb7 sky130_fd_sc_hd__buf_1
-xeb8 en8 vss vss vdd vdd enb8 sky130_fd_sc_hd__buf_1
-xeb9 en9 vss vss vdd vdd enb9 sky130_fd_sc_hd__buf_1
-xeb10 en10 vss vss vdd vdd enb10 sky130_fd_sc_hd__buf_1
-xeb11 en11 vss vss vdd vdd enb11 sky130_fd_sc_hd__buf_1
-xeb12 en12 vss vss vdd vdd enb12 sky130_fd_sc_hd__buf_1
-xeb13 en13 vss vss vdd vdd enb13 sky130_fd_sc_hd__buf_1
-xeb14 en14 vss vss vdd vdd enb14 sky130_fd_sc_hd__buf_1
-xeb15 en15 vss vss vdd vdd enb15 sky130_fd_sc_hd__buf_1
-xeb16 en16 vss vss vdd vdd enb16 sky130_fd_sc_hd__buf_1
-xeb17 en17 vss vss vdd vdd enb17 sky130_fd_sc_hd__buf_1
-xeb18 en18 vss vss vdd vdd enb18 sky130_fd_sc_hd__buf_1
-xeb19 en19 vss vss vdd vdd enb19 sky130_fd_sc_hd__buf_1
-xeb20 en20 vss vss vdd vdd enb20 sky130_fd_sc_hd__buf_1
-xeb21 en21 vss vss vdd vdd enb21 sky130_fd_sc_hd__buf_1
-xeb22 en22 vss vss vdd vdd enb22 sky130_fd_sc_hd__buf_1
-xeb23 en23 vss vss vdd vdd enb23 sky130_fd_sc_hd__buf_1
-xeb24 en24 vss vss vdd vdd enb24 sky130_fd_sc_hd__buf_1
-xeb25 en25 vss vss vdd vdd enb25 sky130_fd_sc_hd__buf_1
-xeb26 en26 vss vss vdd vdd enb26 sky130_fd_sc_hd__buf_1
-xeb27 en27 vss vss vdd vdd enb27 sky130_fd_sc_hd__buf_1
-xeb28 en28 vss vss vdd vdd enb28 sky130_fd_sc_hd__buf_1
-xeb29 en29 vss vss vdd vdd enb29 sky130_fd_sc_hd__buf_1
-xeb30 en30 vss vss vdd vdd enb30 sky130_fd_sc_hd__buf_1
-xeb31 en31 vss vss vdd vdd enb31 sky130_fd_sc_hd__buf_1
-xeb32 en32 vss vss vdd vdd enb32 sky130_fd_sc_hd__buf_1
-xeb33 en33 vss vss vdd vdd enb33 sky130_fd_sc_hd__buf_1
-xeb34 en34 vss vss vdd vdd enb34 sky130_fd_sc_hd__buf_1
-xeb35 en35 vss vss vdd vdd enb35 sky130_fd_sc_hd__buf_1
-xeb36 en36 vss vss vdd vdd enb36 sky130_fd_sc_hd__buf_1
-xeb37 en37 vss vss vdd vdd enb37 sky130_fd_sc_hd__buf_1
-xeb38 en38 vss vss vdd vdd enb38 sky130_fd_sc_hd__buf_1
-xeb39 en39 vss vss vdd vdd enb39 sky130_fd_sc_hd__buf_1
-xeb40 en40 vss vss vdd vdd enb40 sky130_fd_sc_hd__buf_1
-xeb41 en41 vss vss vdd vdd enb41 sky130_fd_sc_hd__buf_1
-xeb42 en42 vss vss vdd vdd enb42 sky130_fd_sc_hd__buf_1
-xeb43 en43 vss vss vdd vdd enb43 sky130_fd_sc_hd__buf_1
-xeb44 en44 vss vss vdd vdd enb44 sky130_fd_sc_hd__buf_1
-xeb45 en45 vss vss vdd vdd enb45 sky130_fd_sc_hd__buf_1
-xeb46 en46 vss vss vdd vdd enb46 sky130_fd_sc_hd__buf_1
-xeb47 en47 vss vss vdd vdd enb47 sky130_fd_sc_hd__buf_1
-xeb48 en48 vss vss vdd vdd enb48 sky130_fd_sc_hd__buf_1
-xeb49 en49 vss vss vdd vdd enb49 sky130_fd_sc_hd__buf_1
-xeb50 en50 vss vss vdd vdd enb50 sky130_fd_sc_hd__buf_1
-xeb51 en51 vss vss vdd vdd enb51 sky130_fd_sc_hd__buf_1
-xeb52 en52 vss vss vdd vdd enb52 sky130_fd_sc_hd__buf_1
-xeb53 en53 vss vss vdd vdd enb53 sky130_fd_sc_hd__buf_1
-xeb54 en54 vss vss vdd vdd enb54 sky130_fd_sc_hd__buf_1
-xeb55 en55 vss vss vdd vdd enb55 sky130_fd_sc_hd__buf_1
-xeb56 en56 vss vss vdd vdd enb56 sky130_fd_sc_hd__buf_1
-xeb57 en57 vss vss vdd vdd enb57 sky130_fd_sc_hd__buf_1
-xeb58 en58 vss vss vdd vdd enb58 sky130_fd_sc_hd__buf_1
-xeb59 en59 vss vss vdd vdd enb59 sky130_fd_sc_hd__buf_1
-xeb60 en60 vss vss vdd vdd enb60 sky130_fd_sc_hd__buf_1
-xeb61 en61 vss vss vdd vdd enb61 sky130_fd_sc_hd__buf_1
-xeb62 en62 vss vss vdd vdd enb62 sky130_fd_sc_hd__buf_1
+* Each drives its line inverted (enb, low for an enabled cell), which the
+* cell's gating supply inverts again.
+xeb0 en0 vss vss vdd vdd enb0 sky130_fd_sc_hd__inv_1
+xeb1 en1 vss vss vdd vdd enb1 sky130_fd_sc_hd__inv_1
+xeb2 en2 vss vss vdd vdd enb2 sky130_fd_sc_hd__inv_1
+xeb3 en3 vss vss vdd vdd enb3 sky130_fd_sc_hd__inv_1
+xeb4 en4 vss vss vdd vdd enb4 sky130_fd_sc_hd__inv_1
+xeb5 en5 vss vss vdd vdd enb5 sky130_fd_sc_hd__inv_1
+xeb6 en6 vss vss vdd vdd enb6 sky130_fd_sc_hd__inv_1
+xeb7 en7 vss vss vdd vdd enb7 sky130_fd_sc_hd__inv_1
+xeb8 en8 vss vss vdd vdd enb8 sky130_fd_sc_hd__inv_1
+xeb9 en9 vss vss vdd vdd enb9 sky130_fd_sc_hd__inv_1
+xeb10 en10 vss vss vdd vdd enb10 sky130_fd_sc_hd__inv_1
+xeb11 en11 vss vss vdd vdd enb11 sky130_fd_sc_hd__inv_1
+xeb12 en12 vss vss vdd vdd enb12 sky130_fd_sc_hd__inv_1
+xeb13 en13 vss vss vdd vdd enb13 sky130_fd_sc_hd__inv_1
+xeb14 en14 vss vss vdd vdd enb14 sky130_fd_sc_hd__inv_1
+xeb15 en15 vss vss vdd vdd enb15 sky130_fd_sc_hd__inv_1
+xeb16 en16 vss vss vdd vdd enb16 sky130_fd_sc_hd__inv_1
+xeb17 en17 vss vss vdd vdd enb17 sky130_fd_sc_hd__inv_1
+xeb18 en18 vss vss vdd vdd enb18 sky130_fd_sc_hd__inv_1
+xeb19 en19 vss vss vdd vdd enb19 sky130_fd_sc_hd__inv_1
+xeb20 en20 vss vss vdd vdd enb20 sky130_fd_sc_hd__inv_1
+xeb21 en21 vss vss vdd vdd enb21 sky130_fd_sc_hd__inv_1
+xeb22 en22 vss vss vdd vdd enb22 sky130_fd_sc_hd__inv_1
+xeb23 en23 vss vss vdd vdd enb23 sky130_fd_sc_hd__inv_1
+xeb24 en24 vss vss vdd vdd enb24 sky130_fd_sc_hd__inv_1
+xeb25 en25 vss vss vdd vdd enb25 sky130_fd_sc_hd__inv_1
+xeb26 en26 vss vss vdd vdd enb26 sky130_fd_sc_hd__inv_1
+xeb27 en27 vss vss vdd vdd enb27 sky130_fd_sc_hd__inv_1
+xeb28 en28 vss vss vdd vdd enb28 sky130_fd_sc_hd__inv_1
+xeb29 en29 vss vss vdd vdd enb29 sky130_fd_sc_hd__inv_1
+xeb30 en30 vss vss vdd vdd enb30 sky130_fd_sc_hd__inv_1
+xeb31 en31 vss vss vdd vdd enb31 sky130_fd_sc_hd__inv_1
+xeb32 en32 vss vss vdd vdd enb32 sky130_fd_sc_hd__inv_1
+xeb33 en33 vss vss vdd vdd enb33 sky130_fd_sc_hd__inv_1
+xeb34 en34 vss vss vdd vdd enb34 sky130_fd_sc_hd__inv_1
+xeb35 en35 vss vss vdd vdd enb35 sky130_fd_sc_hd__inv_1
+xeb36 en36 vss vss vdd vdd enb36 sky130_fd_sc_hd__inv_1
+xeb37 en37 vss vss vdd vdd enb37 sky130_fd_sc_hd__inv_1
+xeb38 en38 vss vss vdd vdd enb38 sky130_fd_sc_hd__inv_1
+xeb39 en39 vss vss vdd vdd enb39 sky130_fd_sc_hd__inv_1
+xeb40 en40 vss vss vdd vdd enb40 sky130_fd_sc_hd__inv_1
+xeb41 en41 vss vss vdd vdd enb41 sky130_fd_sc_hd__inv_1
+xeb42 en42 vss vss vdd vdd enb42 sky130_fd_sc_hd__inv_1
+xeb43 en43 vss vss vdd vdd enb43 sky130_fd_sc_hd__inv_1
+xeb44 en44 vss vss vdd vdd enb44 sky130_fd_sc_hd__inv_1
+xeb45 en45 vss vss vdd vdd enb45 sky130_fd_sc_hd__inv_1
+xeb46 en46 vss vss vdd vdd enb46 sky130_fd_sc_hd__inv_1
+xeb47 en47 vss vss vdd vdd enb47 sky130_fd_sc_hd__inv_1
+xeb48 en48 vss vss vdd vdd enb48 sky130_fd_sc_hd__inv_1
+xeb49 en49 vss vss vdd vdd enb49 sky130_fd_sc_hd__inv_1
+xeb50 en50 vss vss vdd vdd enb50 sky130_fd_sc_hd__inv_1
+xeb51 en51 vss vss vdd vdd enb51 sky130_fd_sc_hd__inv_1
+xeb52 en52 vss vss vdd vdd enb52 sky130_fd_sc_hd__inv_1
+xeb53 en53 vss vss vdd vdd enb53 sky130_fd_sc_hd__inv_1
+xeb54 en54 vss vss vdd vdd enb54 sky130_fd_sc_hd__inv_1
+xeb55 en55 vss vss vdd vdd enb55 sky130_fd_sc_hd__inv_1
+xeb56 en56 vss vss vdd vdd enb56 sky130_fd_sc_hd__inv_1
+xeb57 en57 vss vss vdd vdd enb57 sky130_fd_sc_hd__inv_1
+xeb58 en58 vss vss vdd vdd enb58 sky130_fd_sc_hd__inv_1
+xeb59 en59 vss vss vdd vdd enb59 sky130_fd_sc_hd__inv_1
+xeb60 en60 vss vss vdd vdd enb60 sky130_fd_sc_hd__inv_1
+xeb61 en61 vss vss vdd vdd enb61 sky130_fd_sc_hd__inv_1
+xeb62 en62 vss vss vdd vdd enb62 sky130_fd_sc_hd__inv_1
 
 * Each enable line runs on average 325 um from its buffer to its cell.
 cwe0 enb0 vss 65f

@@ -4,25 +4,28 @@
 * Junction areas follow 0.29 um of contacted diffusion for thin oxide and
 * 0.60 um for g5v0d10v5, per finger.
 
-.subckt hydrac_cell outp outn lo_p lo_n en range vbias vcasc vdd vss
+.subckt hydrac_cell outp outn lob_p lob_n en_b range vbias vcasc vdd vss
 
 * ----------------------------------------------------------------------------
 * Data gating, lo AND en
 * ----------------------------------------------------------------------------
-* Minimum-length gates keep the pulse edges near 40 ps into one switch gate.
-XMGPP1 gpb lo_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGPP2 gpb en   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGPN1 gpb lo_p gpm vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGPN2 gpm en   vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIPP  gp  gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMIPN  gp  gpb  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* The pulse lines carry inverted pulses and the enable arrives inverted, so
+* one inverter on en_b is the gating supply ven, and each switch gate is an
+* inverter on its pulse line powered from ven. A disabled cell has ven at
+* vss: its switch gates are pulled low between pulses and float there for
+* the pulse, with the pfet off.
+XMVP ven en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMVN ven en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-XMGNP1 gnb lo_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNP2 gnb en   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNN1 gnb lo_n gnm vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNN2 gnm en   vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMINP  gn  gnb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMINN  gn  gnb  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* A fast rise through ven's pfet and the driver pfet and a slow fall through
+* the narrowest nfet keep the switch-gate pulse a little wider than the
+* line's, also at slow_cold, where the pfets are weakest. With a 0.75 um
+* nfet and a 2.5 um pfet it was narrower, and slow_cold lost 0.5 dB of
+* output power.
+XMDPP gp lob_p ven vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDPN gp lob_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDNP gn lob_n ven vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDNN gn lob_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Switches and cascodes

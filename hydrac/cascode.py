@@ -12,8 +12,9 @@ from hydrac.wave import MeasureError
 # ----------------------------------------------------------------------------
 
 # tx_run writes these for the last cell of the I array, at the far end of its
-# pulse and vcasc lines (xtop.xarr_i.xc62), and for vcasc at the bias.
-COLUMNS = ["vcasc", "casc_gate", "casc_drain", "casc_source", "casc_vdsat", "casc_id"]
+# pulse, vcasc and vbias lines (xtop.xarr_i.xc62), and for vcasc and vbias_i
+# at the bias.
+COLUMNS = ["vcasc", "casc_gate", "casc_drain", "casc_source", "casc_vdsat", "casc_id", "vbias", "vbias_far"]
 
 # Code whose settling window each bench reads
 MARGIN_CODE = {"tx_quadrants": (63, 63, True)}
@@ -56,11 +57,13 @@ def margin_figures(wave, segment):
 
 
 def ripple_figures(wave, segment):
-    """Peak-to-peak of vcasc at the bias and at the far cell's gate, in mV."""
+    """Peak-to-peak of vcasc and vbias at the bias and at the far cell, in mV."""
     inside = window(wave, segment)
     return {
-        "vcasc_ripple_mv":     float(1e3 * np.ptp(wave["vcasc"][inside])),
-        "casc_gate_ripple_mv": float(1e3 * np.ptp(wave["casc_gate"][inside])),
+        "vcasc_ripple_mv":      float(1e3 * np.ptp(wave["vcasc"][inside])),
+        "casc_gate_ripple_mv":  float(1e3 * np.ptp(wave["casc_gate"][inside])),
+        "vbias_ripple_mv":      float(1e3 * np.ptp(wave["vbias"][inside])),
+        "vbias_far_ripple_mv":  float(1e3 * np.ptp(wave["vbias_far"][inside])),
     }
 
 

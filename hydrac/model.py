@@ -66,7 +66,6 @@ DECKS = {
     "array_carrier":   ("benches/array_carrier.spice",   "array_carrier.txt"),
     "array_carrier_q": ("benches/array_carrier_q.spice", "array_carrier.txt"),
     "tx_model":        ("benches/tx_model.spice",        "wave.txt"),
-    "tx_model_low":    ("benches/tx_model_low.spice",    "wave.txt"),
 }
 
 MODEL_SOURCES = ["model/hydrac_model.sv", "model/hydrac_model_sweep.sv"]
@@ -520,8 +519,7 @@ def bench_agreement(folder):
     transfer_q = transfer(currents, q_array)
 
     transmitter = segment_carriers(run_deck("tx_model", folder), "tx_model")
-    low = segment_carriers(run_deck("tx_model_low", folder), "tx_model_low")[LOW_CODE]
-    fit = {key: value for key, value in transmitter.items() if key != FULL_CODE}
+    fit = {key: value for key, value in transmitter.items() if key not in (FULL_CODE, LOW_CODE)}
     model = fitted_model(transfer_i, transfer_q, fit, (q_array[CELLS], q_low))
 
     table_path = Path(folder) / "model_table.txt"
@@ -529,7 +527,7 @@ def bench_agreement(folder):
     full_model, low_model = run_model(table_path, [FULL_CODE, LOW_CODE], Path(folder) / "model")
 
     figures = agreement(full_model, transmitter[FULL_CODE])
-    figures.update(agreement(low_model, low, prefix="low_"))
+    figures.update(agreement(low_model, transmitter[LOW_CODE], prefix="low_"))
     figures["compression_db"] = model["compression"].decibels(abs(linear_carrier(model, CELLS, CELLS)))
     figures["range_ratio_db"] = float(20 * np.log10(model["range_ratio"]))
     figures["top_gain_i_db"] = top_gain_db(transfer_i, i_array)

@@ -37,8 +37,7 @@ BENCHES = {
     "tx_axes":          [((63, 0, True), 12), ((0, 63, True), 8)],
     "tx_superposition": [((63, 0, True), 12), ((0, 63, True), 8), ((63, 63, True), 12)],
     "tx_model":         [((63, 0, True), 12), ((0, 63, True), 8), ((63, 44, True), 8), ((63, 56, True), 8),
-                         ((63, 63, True), 8)],
-    "tx_model_low":     [((63, 63, False), 12)],
+                         ((63, 63, True), 8), ((63, 63, False), 12)],
 }
 
 

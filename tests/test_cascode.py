@@ -77,9 +77,12 @@ def test_missing_segment_is_refused():
 # ----------------------------------------------------------------------------
 
 def test_known_ripple():
-    figures = ripple_figures(as_wave(columns(ripple_mv=8.0, gate_ripple_mv=12.0)), SEGMENT)
+    figures = ripple_figures(as_wave(columns(ripple_mv=8.0, gate_ripple_mv=12.0, bias_ripple_mv=3.0,
+                                             far_bias_ripple_mv=5.0)), SEGMENT)
     assert figures["vcasc_ripple_mv"] == pytest.approx(8.0, abs=0.05)
     assert figures["casc_gate_ripple_mv"] == pytest.approx(12.0, abs=0.05)
+    assert figures["vbias_ripple_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["vbias_far_ripple_mv"] == pytest.approx(5.0, abs=0.05)
 
 # ----------------------------------------------------------------------------
 # Figures of the transmitter benches
@@ -113,4 +116,4 @@ def test_bench_with_part_of_the_columns_is_refused():
 
 def test_bench_without_the_columns_gives_no_cascode_figure():
     figures = measure("tx_quadrants", rf_waves.as_wave(rf_waves.bench_wave(rf_waves.QUADRANT_CODES)))
-    assert not any(name.startswith(("casc_", "vcasc_")) for name in figures)
+    assert not any(name.startswith(("casc_", "vcasc_", "vbias_")) for name in figures)

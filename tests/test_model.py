@@ -289,7 +289,7 @@ def test_unsettled_hold_is_refused(tmp_path):
 DECK_PARAMETER = re.compile(r"\b(seg\d)_([iqrh])\s*=\s*(-?\d+)")
 
 
-@pytest.mark.parametrize("bench", ["tx_model", "tx_model_low"])
+@pytest.mark.parametrize("bench", ["tx_model"])
 def test_model_decks_hold_what_the_measurement_expects(bench):
     text = (ROOT / "benches" / f"{bench}.spice").read_text()
     values = {f"{segment}_{name}": int(value) for segment, name, value in DECK_PARAMETER.findall(text)}
@@ -304,7 +304,7 @@ def test_model_decks_hold_what_the_measurement_expects(bench):
 def test_tx_model_holds_full_code_once_beside_the_codes_of_the_fit():
     codes = rf.bench_codes("tx_model")
     assert codes.count(FULL_CODE) == 1
-    assert sorted(codes) == sorted(COMPRESSION_CODES + [I_AXIS, Q_AXIS, FULL_CODE])
+    assert sorted(codes) == sorted(COMPRESSION_CODES + [I_AXIS, Q_AXIS, FULL_CODE, LOW_CODE])
 
 # ----------------------------------------------------------------------------
 # Model in Icarus
