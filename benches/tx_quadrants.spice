@@ -18,7 +18,7 @@
 .param seg4_i = 63   seg4_q = -63  seg4_r = 1
 .param seg5_i = 63   seg5_q = -63  seg5_r = 1
 .param seg6_i = 63   seg6_q = -63  seg6_r = 1
-.param seg1_h = 3   seg2_h = 2   seg3_h = 2   seg4_h = 2   seg5_h = 2
+.param seg1_h = 3   seg2_h = 3   seg3_h = 3   seg4_h = 3   seg5_h = 3
 .param t_stop = {t_capture + (seg1_h+seg2_h+seg3_h+seg4_h)*t_code + 1n}
 
 .include tx_run.spice

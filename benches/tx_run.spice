@@ -21,7 +21,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save rf vdd_src vdd out_p out_n vpa_src ct clk_code rst_n range_full vvdd#branch vvpa#branch
+save rf vdd_src vdd vss out_p out_n vpa_src ct clk_code rst_n range_full vvdd#branch vvpa#branch
 + code_i6 code_i5 code_i4 code_i3 code_i2 code_i1 code_i0
 + code_q6 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
 + xtop.drain_p xtop.xarr_i.xc62.csp xtop.vcasc xtop.xarr_i.vc5 xtop.vbias_i xtop.xarr_i.vb5
@@ -51,12 +51,14 @@ let casc_drain = v(xtop.drain_p)
 let casc_source = v(xtop.xarr_i.xc62.csp)
 let casc_vdsat = @m.xtop.xarr_i.xc62.xmcp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let casc_id = @m.xtop.xarr_i.xc62.xmcp.msky130_fd_pr__nfet_g5v0d10v5[id]
-* vbias_i at the bias, vbias_far at the far end of the I array's strap
+* vbias_i at the bias, vbias_far at the far end of the I array's strap; vss
+* is the core ground behind its bond wires
 let vbias = v(xtop.vbias_i)
 let vbias_far = v(xtop.xarr_i.vb5)
+let core_vss = v(vss)
 wrdata wave.txt rf vdd_src i_vdd vpa_src i_vpa clk_code rst_n range_full
 + ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0
-+ vcasc casc_gate casc_drain casc_source casc_vdsat casc_id vbias vbias_far
++ vcasc casc_gate casc_drain casc_source casc_vdsat casc_id vbias vbias_far core_vss
 rusage totiter traniter tranpoints trantime
 quit
 .endc

@@ -12,9 +12,10 @@ from hydrac.wave import MeasureError
 # ----------------------------------------------------------------------------
 
 # tx_run writes these for the last cell of the I array, at the far end of its
-# pulse, vcasc and vbias lines (xtop.xarr_i.xc62), and for vcasc and vbias_i
-# at the bias.
-COLUMNS = ["vcasc", "casc_gate", "casc_drain", "casc_source", "casc_vdsat", "casc_id", "vbias", "vbias_far"]
+# pulse, vcasc and vbias lines (xtop.xarr_i.xc62), for vcasc and vbias_i at
+# the bias, and for the core ground (core_vss), all against the deck's ground.
+COLUMNS = ["vcasc", "casc_gate", "casc_drain", "casc_source", "casc_vdsat", "casc_id", "vbias", "vbias_far",
+           "core_vss"]
 
 # Code whose settling window each bench reads
 MARGIN_CODE = {"tx_quadrants": (63, 63, True)}
@@ -57,13 +58,25 @@ def margin_figures(wave, segment):
 
 
 def ripple_figures(wave, segment):
-    """Peak-to-peak of vcasc and vbias at the bias and at the far cell, in mV."""
+    """Peak-to-peak in mV: vcasc against the deck's ground, the bias lines against vss, and vss itself.
+
+    The tails' gates and the cascodes' gates act against the core ground,
+    which moves on its bond wires, so the lines are also given against it.
+    """
     inside = window(wave, segment)
+    ground = wave["core_vss"][inside]
+
+    def peak_to_peak(name, reference=0.0):
+        return float(1e3 * np.ptp(wave[name][inside] - reference))
+
     return {
-        "vcasc_ripple_mv":      float(1e3 * np.ptp(wave["vcasc"][inside])),
-        "casc_gate_ripple_mv":  float(1e3 * np.ptp(wave["casc_gate"][inside])),
-        "vbias_ripple_mv":      float(1e3 * np.ptp(wave["vbias"][inside])),
-        "vbias_far_ripple_mv":  float(1e3 * np.ptp(wave["vbias_far"][inside])),
+        "vcasc_ripple_mv":          peak_to_peak("vcasc"),
+        "casc_gate_ripple_mv":      peak_to_peak("casc_gate"),
+        "vcasc_core_ripple_mv":     peak_to_peak("vcasc", ground),
+        "casc_gate_core_ripple_mv": peak_to_peak("casc_gate", ground),
+        "vbias_ripple_mv":          peak_to_peak("vbias", ground),
+        "vbias_far_ripple_mv":      peak_to_peak("vbias_far", ground),
+        "vss_bounce_mv":            peak_to_peak("core_vss"),
     }
 
 

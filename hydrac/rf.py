@@ -29,10 +29,13 @@ FULL_SCALE = (63, 63, True)
 # settle). (63,63) after (0,63) keeps 12 as well, since it meets 0.05 dB at
 # 8 periods by only 0.006 dB. The turn-on to (63,0) keeps 12 too: with the
 # cascode gates on their replica line, its 8-period window at slow_cold
-# moved by -0.073 dB while vbias recovered from the kick of 63 tails.
+# moved by -0.073 dB while vbias recovered from the kick of 63 tails. The
+# sign steps keep 12 as well: with the six-transistor gating, the window of
+# (-63,63) at slow_cold moved by +0.053 dB after 8 periods, and that of
+# (-63,-63) by -0.317 deg there with iref at 47.5 uA.
 # Every other step is within 0.05 dB and 0.3 deg of it after 8 periods.
 BENCHES = {
-    "tx_quadrants":     [((63, 63, True), 12), ((-63, 63, True), 8), ((-63, -63, True), 8), ((63, -63, True), 8)],
+    "tx_quadrants":     [((63, 63, True), 12), ((-63, 63, True), 12), ((-63, -63, True), 12), ((63, -63, True), 12)],
     "tx_modes":         [((63, 63, True), 12), ((63, 63, False), 12), ((0, 0, True), 8)],
     "tx_axes":          [((63, 0, True), 12), ((0, 63, True), 8)],
     "tx_superposition": [((63, 0, True), 12), ((0, 63, True), 8), ((63, 63, True), 12)],

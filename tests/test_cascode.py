@@ -84,6 +84,14 @@ def test_known_ripple():
     assert figures["vbias_ripple_mv"] == pytest.approx(3.0, abs=0.05)
     assert figures["vbias_far_ripple_mv"] == pytest.approx(5.0, abs=0.05)
 
+
+def test_bias_ripple_is_taken_against_the_core_ground():
+    figures = ripple_figures(as_wave(columns(ripple_mv=8.0, bias_ripple_mv=3.0, bounce_mv=40.0)), SEGMENT)
+    assert figures["vss_bounce_mv"] == pytest.approx(40.0, abs=0.05)
+    assert figures["vbias_ripple_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["vcasc_ripple_mv"] == pytest.approx(8.0, abs=0.05)
+    assert figures["vcasc_core_ripple_mv"] == pytest.approx(32.0, abs=0.1)
+
 # ----------------------------------------------------------------------------
 # Figures of the transmitter benches
 # ----------------------------------------------------------------------------
@@ -116,4 +124,4 @@ def test_bench_with_part_of_the_columns_is_refused():
 
 def test_bench_without_the_columns_gives_no_cascode_figure():
     figures = measure("tx_quadrants", rf_waves.as_wave(rf_waves.bench_wave(rf_waves.QUADRANT_CODES)))
-    assert not any(name.startswith(("casc_", "vcasc_", "vbias_")) for name in figures)
+    assert not any(name.startswith(("casc_", "vcasc_", "vbias_", "vss_")) for name in figures)

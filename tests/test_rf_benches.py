@@ -210,12 +210,12 @@ def test_truncated_window_is_refused():
 
 
 def test_code_change_inside_hold_is_refused():
-    data = bench_wave(QUADRANT_CODES)
-    capture = rf_waves.capture_times(QUADRANT_CODES)[1]
+    data = bench_wave(MODE_CODES)
+    capture = rf_waves.capture_times(MODE_CODES)[2]
     glitch = (data["time"] > capture + 4.5 * PERIOD) & (data["time"] < capture + 5.5 * PERIOD)
     data["cq0"] = np.where(glitch, VDD - data["cq0"], data["cq0"])
     with pytest.raises(MeasureError, match="inside the 8-period hold"):
-        measure("tx_quadrants", as_wave(data))
+        measure("tx_modes", as_wave(data))
 
 
 def test_missing_segment_is_named():

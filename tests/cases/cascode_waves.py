@@ -40,7 +40,7 @@ def conducting(time, first, last):
 
 
 def columns(swing=1.0, trough_degrees=0.0, pulse=(-45.0, 45.0), ripple_mv=0.0, gate_ripple_mv=None,
-            bias_ripple_mv=0.0, far_bias_ripple_mv=None, dips=(), points=400, time=None):
+            bias_ripple_mv=0.0, far_bias_ripple_mv=None, bounce_mv=0.0, dips=(), points=400, time=None):
     """Cascode columns of one cell whose drain swings about VDD_PA with its trough at trough_degrees.
 
     pulse gives the conduction window in degrees (it may wrap through 0).
@@ -66,6 +66,7 @@ def columns(swing=1.0, trough_degrees=0.0, pulse=(-45.0, 45.0), ripple_mv=0.0, g
 
     gate_ripple = ripple_mv if gate_ripple_mv is None else gate_ripple_mv
     far_bias_ripple = bias_ripple_mv if far_bias_ripple_mv is None else far_bias_ripple_mv
+    ground = 0.5e-3 * bounce_mv * np.sin(2 * OMEGA * time)
     return {
         "time":        time,
         "vcasc":       VCASC + 0.5e-3 * ripple_mv * np.sin(2 * OMEGA * time),
@@ -74,8 +75,9 @@ def columns(swing=1.0, trough_degrees=0.0, pulse=(-45.0, 45.0), ripple_mv=0.0, g
         "casc_source": np.full_like(time, SOURCE),
         "casc_vdsat":  VDSAT_OFF + (VDSAT_ON - VDSAT_OFF) * on,
         "casc_id":     CELL_AMPS * on + 1e-9,
-        "vbias":       VBIAS + 0.5e-3 * bias_ripple_mv * np.sin(2 * OMEGA * time),
-        "vbias_far":   VBIAS + 0.5e-3 * far_bias_ripple * np.sin(2 * OMEGA * time),
+        "vbias":       ground + VBIAS + 0.5e-3 * bias_ripple_mv * np.sin(2 * OMEGA * time),
+        "vbias_far":   ground + VBIAS + 0.5e-3 * far_bias_ripple * np.sin(2 * OMEGA * time),
+        "core_vss":    ground,
     }
 
 

@@ -32,8 +32,8 @@ BENCH_CODES    = {"tx_quadrants": QUADRANT_CODES, "tx_modes": MODE_CODES, "tx_ax
                   "tx_superposition": SUPERPOSITION_CODES}
 
 # Codes that the benches hold for 8 periods; the turn-on to full code or to
-# (63,0), the range step and any other code keep 12.
-SHORT_CODES = {(-63, 63, True), (-63, -63, True), (63, -63, True), (0, 0, True), (0, 63, True)}
+# (63,0), the sign steps, the range step and any other code keep 12.
+SHORT_CODES = {(0, 0, True), (0, 63, True)}
 
 BITS    = [f"c{path}{bit}" for path in "iq" for bit in range(6, -1, -1)]
 COLUMNS = ["time", "rf", "vdd_src", "i_vdd", "vpa_src", "i_vpa", "clk_code", "rst_n", "range_full"] + BITS
