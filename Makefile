@@ -20,7 +20,7 @@ all: build/rtl/hydrac_decoder.vvp layout
 
 help:
 	@echo "make tx             the transmitter at typical: figures and build/tx_quadrants_spectrum.png"
-	@echo "                    (one ngspice run of about ten minutes that prints only when it ends)"
+	@echo "                    (one ngspice run of about 13 minutes that prints only when it ends)"
 	@echo "make test           the measurement's tests, then signoff run on every configuration"
 	@echo "make all            the clock generator's GDS and the decoder, which every bench needs"
 	@echo "make design         the design runs: balun supply cascode offsets iref settle superposition bias"
@@ -42,7 +42,7 @@ include benches/datasheet.mk
 # Main job: the transmitter at typical, figures and spectrum
 # ----------------------------------------------------------------------------
 tx: deps all
-	@echo "tx_quadrants at typical: one transmitter run, about ten minutes with no output until it ends"
+	@echo "tx_quadrants at typical: one transmitter run, about 13 minutes with no output until it ends"
 	$(SIM) tx_quadrants --corner typical
 	$(PYTHON) -m hydrac.plot build/signoff/hydrac.sim.tx_quadrants/spec/tx_quadrants/typical/wave.txt \
 	    build/tx_quadrants_spectrum.png --bench tx_quadrants

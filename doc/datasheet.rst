@@ -18,8 +18,9 @@ whose gates sit on a replica line of the bias, which holds the cascode
 sources near 0.4 V and the cell current within 3 % at every corner. A TSPC Johnson counter divides the 1735.68 MHz pin
 clock by four into quadrature phases, a NAND multiplexer on each path swaps
 the phase pairs under the path's sign bit, and NAND-plus-inverter gates form
-four 25 % pulses, one a quadrant, which tapered drivers carry along the
-pulse lines. Each cell conducts only inside its own
+four 25 % pulses, one a quadrant, which three-stage drivers carry inverted
+along the pulse lines. In each cell one inverter on the inverted enable
+powers the two switch-gate inverters on the pulse lines. Each cell conducts only inside its own
 quarter of the carrier period, so the I and Q currents add as orthogonal
 vectors and the output is Re{(I + jQ) exp(j w t)}. In low range one tail
 finger in four conducts (-12 dB).
@@ -123,7 +124,7 @@ resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 4 Electrical characteristics
 ----------------------------
 
-The table below gives the figures that the sign-off run of commit 95eacca
+The table below gives the figures that the sign-off run of commit 85d8e21
 printed (.ci/run on a fresh clone). The source column says what
 each figure was simulated from: extracted (the clock generator's extracted
 netlist with every other block as its schematic), schematic, model (the
@@ -143,45 +144,45 @@ or layout (the routed decoder).
    * - Output power at full code, balun output (dBm)
      - at least 6
      - extracted
-     - 7.73
-     - 7.02
-     - 7.99
+     - 7.84
+     - 6.94
+     - 8.14
    * - Low-range output power below full range (dB)
      - 10.5 to 13.5
      - extracted
+     - 12.45
+     - 12.29
      - 12.46
-     - 12.26
-     - 12.43
    * - Carrier leakage at code (0,0) (dBc)
      - at most -40
      - extracted
-     - -73.0
-     - -71.7
-     - -73.7
+     - -64.7
+     - -63.5
+     - -64.2
    * - Image rejection, static codes (dBc)
      - at least 30
      - extracted
-     - 48.7
-     - 43.6
-     - 51.9
+     - 45.9
+     - 40.6
+     - 53.6
    * - Image rejection, worst of 8 mismatch samples (dBc)
      - at least 26 (stretch 40)
      - extracted
-     - 39.2 (stretch missed)
+     - 39.0 (stretch missed)
      - 
      - 
    * - Quadrant-code carrier error (dB)
      - at most -20
      - extracted
-     - -38.5
-     - -31.3
-     - -41.1
+     - -37.0
+     - -33.1
+     - -40.3
    * - Supply power of the transistors at full code (mW)
      - at most 50 at typical
      - extracted
-     - 41.32
-     - 32.05
-     - 48.73
+     - 42.46
+     - 32.58
+     - 50.35
    * - Routed decoder power, typical Liberty (mW)
      - 
      - layout
@@ -191,57 +192,57 @@ or layout (the routed decoder).
    * - Drain efficiency (%)
      - stretch: at least 30 at typical
      - extracted
-     - 23.7, missed
-     - 24.6
-     - 22.0
+     - 23.8, missed
+     - 24.1
+     - 22.3
    * - Cascode Vds - Vdsat at the drain trough (V)
      - at least 0.05 (own row)
      - extracted
-     - 0.313
-     - 0.272
-     - 0.496
+     - 0.306
+     - 0.278
+     - 0.484
    * - Magnitude INL, codes 0 to 63 on the I axis (LSB)
      - at most 2
      - model
-     - 0.839
-     - 0.998
-     - 0.793
+     - 0.859
+     - 0.863
+     - 0.759
    * - Magnitude DNL (LSB)
      - 
      - model
-     - 0.040
-     - 0.095
-     - 0.066
+     - 0.060
+     - 0.093
+     - 0.061
    * - Model against transistors, (63,63) carrier (dB)
      - at most 0.5
      - model
-     - 0.077
-     - 0.045
-     - 0.018
+     - 0.025
+     - 0.008
+     - 0.015
    * - Model against transistors, (63,63) in low range (dB)
      - at most 0.5 (own row)
      - model
-     - 0.122
-     - 0.142
-     - 0.044
+     - 0.160
+     - 0.050
+     - 0.217
    * - Clock generator quadrature error, four sign states (deg)
      - at most 2
      - extracted
-     - 0.149
+     - 0.146
      - 0.360
-     - 0.149
+     - 0.145
    * - Clock generator quadrature error, worst of 8 mismatch samples (deg)
      - at most 2
      - extracted
-     - 1.482
+     - 1.537
      - 
      - 
    * - Counter start-up from a supply ramp (pin-clock periods)
      - at most 8
      - extracted
-     - 4.23
-     - 5.80
-     - 3.95
+     - 4.27
+     - 5.85
+     - 3.99
    * - Decoder testbench, mismatched outputs
      - 0
      - RTL
@@ -271,13 +272,14 @@ The drain efficiency and image rejection under mismatch miss their stretch
 rows, which are printed and gate nothing. The cascode margin row is the
 project's own. irr_db reads 1.84 dB higher with the sign-off solver
 settings than with a converged run at typical (make solver on commit
-95eacca), and read 1.73 dB lower on the circuits of commit 28db696.
+95eacca, with the NAND2 gating), and read 1.73 dB lower on the circuits of
+commit 28db696. make solver was not run on the six-transistor gating.
 
 5 Curves
 --------
 
 The spectrum at full code (63,63) below is from tx_quadrants at typical in
-the sign-off run of commit 95eacca (python3 -m hydrac.plot, as make plots
+the sign-off run of commit 85d8e21 (python3 -m hydrac.plot, as make plots
 runs it). The 3rd and 5th harmonics of the 25 % pulses stand out above the
 even ones.
 
@@ -290,10 +292,10 @@ drawn twenty times their size.
 
 Carrier amplitude and INL against code on the I axis, from the model at the
 three corners, are shown below (python3 -m hydrac.records on the tables of
-the model bench in the sign-off run of commit 95eacca, as make model-records
+the model bench in the sign-off run of commit 85d8e21, as make model-records
 runs it). The carrier per code rises with code, because each path's tails
 kick their own vbias in proportion to the path's code, while the static
-currents are straight to 0.0000 LSB. The Q axis has its own table, and its INL is 0.86, 1.00, 0.77 LSB at typical, slow_cold and fast_hot. The worst distance of the whole 127 x 127 constellation from the grid of its corners is 2.11, 2.12, 2.43 % of full scale, and a single-sideband tone of 60 codes through the same model puts its image at -48.6, -43.4, -49.5 dBc and its worst spur at -38.3, -39.5, -39.3 dBc.
+currents are straight to 0.0000 LSB. The Q axis has its own table, and its INL is 0.86, 0.89 and 0.76 LSB at typical, slow_cold and fast_hot. The worst distance of the whole 127 x 127 constellation from the grid of its corners is 2.36, 2.06 and 1.97 % of full scale, and a single-sideband tone of 60 codes through the same model puts its image at -46.2, -40.4 and -53.6 dBc and its worst spur at -38.2, -38.5 and -39.4 dBc.
 
 .. image:: hydrac_model_transfer.png
 
@@ -306,7 +308,7 @@ The clock generator layout (make layout-png) measures 55.9 um by 46.4 um.
 
 The harmonics at the balun output at full code (63,63) and typical are listed
 below (python3 -m hydrac.harmonics on the tx_quadrants waveform of the
-sign-off run of commit 95eacca).
+sign-off run of commit 85d8e21).
 
 .. list-table::
    :header-rows: 1
@@ -318,24 +320,24 @@ sign-off run of commit 95eacca).
      - Relative (dBc)
    * - 1 (carrier)
      - 433.92
-     - 7.77
+     - 7.84
      - 0
    * - 2
      - 867.84
-     - -54.1
-     - -61.8
+     - -48.1
+     - -55.9
    * - 3
      - 1301.76
-     - -11.3
-     - -19.1
+     - -11.6
+     - -19.5
    * - 4
      - 1735.68
-     - -60.8
-     - -68.5
+     - -51.0
+     - -58.8
    * - 5
      - 2169.60
-     - -21.3
-     - -29.0
+     - -20.4
+     - -28.3
 
 The two drains are driven half a period apart, so the even harmonics largely
 cancel in the differential output, while the odd ones pass the balun's tuning.
@@ -347,10 +349,10 @@ spurious emissions to -36 dBm up to 1 GHz (-54 dBm in the broadcast bands
 1 GHz. These limits were taken from secondary sources that cite the
 standard, and must be checked against the edition that applies. With 6 dB of
 margin, the filter must attenuate the 3rd harmonic by at least 25 dB and the
-5th by at least 15 dB. A fifth-order low-pass with a cutoff near 550 MHz
+5th by at least 16 dB. A fifth-order low-pass with a cutoff near 550 MHz
 does this (about 43 dB at 1.30 GHz and 67 dB at 2.17 GHz, a hand calculation
-with ideal parts), and its loss at 433.92 MHz must stay below 1.0 dB for the
-slow_cold output (7.02 dBm in the sign-off run of commit 95eacca) to remain
+with ideal parts), and its loss at 433.92 MHz must stay below 0.9 dB for the
+slow_cold output (6.94 dBm in the sign-off run of commit 85d8e21) to remain
 above +6 dBm after it.
 
 7 Noise
@@ -386,7 +388,7 @@ which holds for noise that is white over the harmonics of the switching.
 ---------
 
 The decoder is synthesized, placed and routed by the kit's stock OpenROAD flow
-on sky130_fd_sc_hd (decoder_flow in the sign-off run of commit 95eacca), with
+on sky130_fd_sc_hd (decoder_flow in the sign-off run of commit 85d8e21), with
 the clock at 108.48 MHz, the corners ss_n40C_1v60 and ff_100C_1v95, and a
 5 % derate. Its power comes from OpenSTA on the routed database at the
 typical Liberty view tt_025C_1v80, with every code bit toggling at half the
@@ -430,8 +432,8 @@ The following are not measured by any run of this project.
 - Harmonics above the 5th are not simulated.
 - The noise of iref comes from the chip's bias block and is not included.
   The close-in amplitude noise is almost all from the bias path.
-- The model carries no leakage, because a -65.6 dBc leak moves full code by
-  at most 0.005 dB. tx_modes measures the leak on the transistors.
+- The model carries no leakage, because a -63.5 dBc leak moves full code by
+  at most 0.006 dB. tx_modes measures the leak on the transistors.
 - ESD, the package and the board are not simulated beyond the bond wires
   (1 nH on vdd, two of 1 nH on vss, 1 nH on each drain) and the pad
   capacitance.

@@ -326,12 +326,15 @@ that covers it.
      - The fourth step's additions took CI from 184 to about 225 CPU
        minutes.
      - serious
-     - Not met: the CI run of commit 95eacca took 269.7 CPU minutes
-       (README section 5, signoff/pending ci_run_cost). The array decks'
-       idle array became one merged cell (doc/failures.md item 21), which
-       halved model_inl and took a third off the model bench, but the
-       (63,0) hold grew to 12 periods with the cascode gate line (item 23).
-       The cell gating with fewer transistors is the lever left.
+     - Not met: the CI run of commit 85d8e21 took 236.4 CPU minutes
+       (README section 5, signoff/pending ci_run_cost), against 269.7 on
+       commit 95eacca. The array decks' idle array became one merged cell
+       (doc/failures.md item 21), the cell gating became one enable
+       inverter powering two pulse-line inverters, 1,000 fewer kit devices
+       in a transmitter deck (item 24), and tx_model_low became the sixth
+       segment of tx_model. The (63,0) hold grew to 12 periods with the
+       cascode gate line (item 23) and the sign steps of tx_quadrants did
+       too with the new gating (item 25).
      - README run-cost table; ``/usr/bin/time -v`` of the CI run.
    * - P5
      - The array's vss return and pulse-line resistance would vanish in a

@@ -51,9 +51,9 @@ Q_AXIS            = (0, CELLS, True)
 FULL_CODE         = (CELLS, CELLS, True)
 LOW_CODE          = (CELLS, CELLS, False)
 
-# A leak of -65.6 dBc (tx_modes at slow_cold, the worst of the corners) is
-# 5.2e-4 of full code, so even in phase it moves full code by
-# 20 log10(1 + 5.2e-4) = 0.0046 dB. The model therefore holds no leakage
+# A leak of -63.5 dBc (tx_modes at slow_cold, the worst of the corners) is
+# 6.7e-4 of full code, so even in phase it moves full code by
+# 20 log10(1 + 6.7e-4) = 0.0058 dB. The model therefore holds no leakage
 # and the model benches run no (0,0) segment.
 LEAKAGE = 0j
 

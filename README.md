@@ -9,7 +9,7 @@ HYDRAC is a 2 x 7-bit Cartesian I/Q RF-DAC for 433.92 MHz on SKY130 (sky130A). I
  clk4x ---------->| hydrac_clkgen: TSPC Johnson /4, sign muxes, 25 % ANDs  |--- clk_code
  1735.68 MHz      +---+-----------+-----------+-----------+---------------+
                       | lo_ip     | lo_in     | lo_qp     | lo_qn
-                  hydrac_lodrv x4 (tapered inverters, 650 um lines)
+                  hydrac_lodrv x4 (three inverters, inverted 650 um lines)
                       |           |           |           |
  code_i[6:0] -->+---------+   +---v-----------v---+   +---v-----------v---+
  code_q[6:0] -->| decoder |==>| hydrac_array I    |   | hydrac_array Q    |
@@ -24,21 +24,21 @@ HYDRAC is a 2 x 7-bit Cartesian I/Q RF-DAC for 433.92 MHz on SKY130 (sky130A). I
 
 The clock generator divides the pin clock by four in a TSPC Johnson counter whose four phases come from rising edges of the one clock. Each flip-flop takes its data straight from the one before it, and each output reaches its phase route through a small drive inverter and the phase inverter, so the long phase routes stay out of the counter loop. A NAND multiplexer on each path swaps its phase pairs under the path's sign bit, and NAND-plus-inverter gates form the four 25 % pulses. A pulse rises on one counter stage and falls on the other. The clock generator is drawn (`layout/hydrac_clkgen.py`), and every transmitter bench simulates its extracted netlist.
 
-Each unit cell holds a tail of four 50 uA fingers mirrored from iref, two data-gated nfet_01v8 switches (lo AND en) and two nfet_g5v0d10v5 cascodes whose gates sit on the vcasc line. Fingers 1 to 3 are one three-finger device behind one range switch, so the low range keeps one finger in four (-12.04 dB). The bias mirrors iref into a main diode of seven cell tails at 1.4 mA, each under its own range switch, switch and cascode, so that the diode's tail drains sit where the cells' do and the cell current follows iref within 3 % at every corner. Its low 1/gm lets the common charge step of a code change recover in about 6 ns. The vcasc line comes from seven diode-connected cell cascodes at the cell's current, 1.4 mA in all, standing on an lvt shunt that holds their sources near 0.44 V, so the cells' cascode sources sit there too. The line is 130 to 150 ohm into 20 pF of MIM, low enough for a code step to settle within the holds, and at 1.62 V and -40 C it rests 26 mV below vdd. Each path then takes its bias through its own 104 ohm kit resistor and 20 pF MIM capacitor, and reaches its tails along a vbias strap of about 8 ohm. The thermometer decoder (`rtl/hydrac_decoder.sv`) registers the codes on clk_code, the carrier divided by four. In the transmitter benches it runs as RTL in Icarus through ngspice's d_cosim, and each of its outputs reaches the cells through a sky130_fd_sc_hd buffer. The decoder is signed off by its own self-checking testbench and by the kit's stock OpenROAD flow on sky130_fd_sc_hd at the slow and fast corners, which also reports its power at the typical Liberty view.
+Each unit cell holds a tail of four 50 uA fingers mirrored from iref, two data-gated nfet_01v8 switches (lo AND en) and two nfet_g5v0d10v5 cascodes whose gates sit on the vcasc line. The pulse lines and the enables arrive inverted: one inverter on the cell's enable is its gating supply, and each switch gate is an inverter on its pulse line powered from that supply, so the gating takes six transistors. Fingers 1 to 3 are one three-finger device behind one range switch, so the low range keeps one finger in four (-12.04 dB). The bias mirrors iref into a main diode of seven cell tails at 1.4 mA, each under its own range switch, switch and cascode, so that the diode's tail drains sit where the cells' do and the cell current follows iref within 3 % at every corner. Its low 1/gm lets the common charge step of a code change recover in about 6 ns. The vcasc line comes from seven diode-connected cell cascodes at the cell's current, 1.4 mA in all, standing on an lvt shunt that holds their sources near 0.44 V, so the cells' cascode sources sit there too. The line is 130 to 150 ohm into 20 pF of MIM, low enough for a code step to settle within the holds, and at 1.62 V and -40 C it rests 26 mV below vdd. Each path then takes its bias through its own 104 ohm kit resistor and 20 pF MIM capacitor, and reaches its tails along a vbias strap of about 8 ohm. The thermometer decoder (`rtl/hydrac_decoder.sv`) registers the codes on clk_code, the carrier divided by four. In the transmitter benches it runs as RTL in Icarus through ngspice's d_cosim, and each of its outputs reaches its cell through a sky130_fd_sc_hd inverter at the array's edge. The decoder is signed off by its own self-checking testbench and by the kit's stock OpenROAD flow on sky130_fd_sc_hd at the slow and fast corners, which also reports its power at the typical Liberty view.
 
 The core's vdd comes through one 1 nH bond wire and its vss returns through two, and 10 pF of plain MIM and 130 pF behind 4 ohm of kit resistor hold the supply loop's resonance to a peak near 5.5 ohm. A first replica bias, fed from a few kohm, settled too slowly for the code steps and was not kept (doc/failures.md, item 19); the vcasc line of item 22 replaced it.
 
-The real-number model (`model/hydrac_model.sv`) gives the carrier phasor against code as P = L + C(|P_lin|) P_lin, with P_lin = R (s_I A_I T_I(|I|) exp(j theta) + s_Q A_Q T_Q(|Q|) exp(j (theta + 90 deg + phi))). T_I and T_Q are complex tables of each path, each from the static current of its own array at every code and the array's carrier at codes 16, 32, 48 and 63, with the complex correction between those codes interpolated by a shape-preserving cubic. C is the drain compression of the shared drains against the linear amplitude, fitted on (63,44) and (63,56) of the model bench's own transmitter run, and it refuses any amplitude more than 10 % past the largest it was fitted on. R is solved through C from a low-range hold of the Q array, and A_I, A_Q, theta and phi come from the transmitter's axis codes. No table entry comes from (63,63), which the model then predicts. L is zero, because a -65.6 dBc leak moves full code by at most 0.005 dB. Each model bench simulates its block runs itself at its corner (`hydrac/model.py`, with the deck runner in `hydrac/spice.py` and the records in `hydrac/records.py`). The datasheet is `doc/datasheet.rst`.
+The real-number model (`model/hydrac_model.sv`) gives the carrier phasor against code as P = L + C(|P_lin|) P_lin, with P_lin = R (s_I A_I T_I(|I|) exp(j theta) + s_Q A_Q T_Q(|Q|) exp(j (theta + 90 deg + phi))). T_I and T_Q are complex tables of each path, each from the static current of its own array at every code and the array's carrier at codes 16, 32, 48 and 63, with the complex correction between those codes interpolated by a shape-preserving cubic. C is the drain compression of the shared drains against the linear amplitude, fitted on (63,44) and (63,56) of the model bench's own transmitter run, and it refuses any amplitude more than 10 % past the largest it was fitted on. R is solved through C from a low-range hold of the Q array, and A_I, A_Q, theta and phi come from the transmitter's axis codes. No table entry comes from (63,63), which the model then predicts. L is zero, because a -63.5 dBc leak moves full code by at most 0.006 dB. Each model bench simulates its block runs itself at its corner (`hydrac/model.py`, with the deck runner in `hydrac/spice.py` and the records in `hydrac/records.py`). The datasheet is `doc/datasheet.rst`.
 
 The blocks and their files are listed below.
 
 | Block | File | Contents |
 |---|---|---|
 | hydrac_clkgen | circuits/clkgen/hydrac_clkgen.spice, layout/hydrac_clkgen.py | clock buffer, TSPC counter, sign muxes, 25 % gates, clk_code divider; layout script |
-| hydrac_lodrv | circuits/hydrac_lodrv.spice | pulse-line driver, one per line |
+| hydrac_lodrv | circuits/hydrac_lodrv.spice | pulse-line driver, one per line, inverting |
 | hydrac_bias | circuits/hydrac_bias.spice | iref mirror, main vbias diode, per-path vbias filters |
 | hydrac_cell | circuits/hydrac_cell.spice | tail, range finger, gated switches, cascodes |
-| hydrac_array | circuits/hydrac_array.spice | 63 cells, enable and range buffers, pulse lines and vbias strap, wire loads |
+| hydrac_array | circuits/hydrac_array.spice | 63 cells, enable inverters and range buffers, pulse lines and vbias strap, wire loads |
 | hydrac_top | circuits/hydrac_top.spice | all blocks, drain lines, pads, supply decoupling |
 | decoder | rtl/hydrac_decoder.sv, circuits/hydrac_decoder_cosim.spice, rtl/hydrac_decoder_tb.sv, flow/ | decoder RTL, its d_cosim wrapper, its testbench and its stock-flow script |
 | model | model/hydrac_model.sv, model/hydrac_model_sweep.sv, hydrac/model.py, hydrac/spice.py, hydrac/records.py | real-number model, its code sweep, the model benches that build its tables, their deck runner and the model's records |
@@ -66,32 +66,35 @@ The ports of hydrac_top are listed below. Codes are sign-magnitude, bit 6 is the
 
 ## 3 Results
 
-The figures below were printed by `signoff run` in the `.ci/run` of a fresh clone of commit 95eacca on this machine. The clock generator is simulated from its extracted layout (capacitance only), every other block is the schematic with estimated wire loads, and the decoder runs as RTL. Model figures come from the real-number model, whose tables each model bench builds from its own block runs at the same corner. The decoder's routing, slack and power come from its routed layout.
+The figures below were printed by `signoff run` in the `.ci/run` of a fresh clone of commit 85d8e21 on this machine. The clock generator is simulated from its extracted layout (capacitance only), every other block is the schematic with estimated wire loads, and the decoder runs as RTL. Model figures come from the real-number model, whose tables each model bench builds from its own block runs at the same corner. The decoder's routing, slack and power come from its routed layout.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 7.73 | 7.02 | 7.99 |
-| supply_power | tx_quadrants.supply_mw, transistors only | at most 50 mW at typical | 41.32 | 32.05 | 48.73 |
-| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -38.5 | -31.3 | -41.1 |
-| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 23.7, missed | 24.6 | 22.0 |
-| cascode_margin (own row) | tx_quadrants.casc_margin_v | at least 0.05 V | 0.313 | 0.272 | 0.496 |
-| (information) | tx_quadrants.casc_trough_v, lowest drain voltage |  | 0.891 | 0.805 | 1.052 |
-| (information) | tx_quadrants.vcasc_ripple_mv and casc_gate_ripple_mv, at the bias and at the far cell |  | 54.6, 107.3 | 71.6, 94.1 | 44.4, 112.5 |
-| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.46 | 12.26 | 12.43 |
-| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -73.0 | -71.7 | -73.7 |
-| image_rejection | tx_axes.irr_db | at least 30 dBc | 48.7 | 43.6 | 51.9 |
-| (information) | tx_axes.gain_imbalance_db |  | 0.053 | 0.114 | 0.044 |
-| (information) | tx_axes.phase_imbalance_deg |  | 0.23 | 0.13 | 0.05 |
-| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 39.2 (8 samples from 39.2 to 71.2) | | |
-| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 39.2, missed | | |
-| inl | model_inl.inl_lsb (model) | at most 2 LSB | 0.839 | 0.998 | 0.793 |
-| (information) | model_inl.dnl_lsb (model) |  | 0.040 | 0.095 | 0.066 |
-| (information) | model_inl.top_gain_db (I carrier per code at 63 over 16) |  | 0.27 | 0.22 | 0.37 |
-| model_agreement | model.agreement_db (model against the transistors at (63,63)) | at most 0.5 dB | 0.077 | 0.045 | 0.018 |
-| (information) | model.model_dbm and model.transistor_dbm | | 7.70, 7.77 | 7.02, 7.06 | 8.00, 7.98 |
-| model_agreement_low (own row) | model.low_agreement_db, (63,63) in low range | at most 0.5 dB | 0.122 | 0.142 | 0.044 |
-| (information) | model.compression_db, C at (63,63) |  | -0.170 | -0.058 | -0.152 |
-| (information) | model.range_ratio_db, R |  | -12.39 | -12.20 | -12.51 |
+| pout_full | tx_quadrants.pout_dbm | at least 6 dBm | 7.84 | 6.94 | 8.14 |
+| supply_power | tx_quadrants.supply_mw, transistors only | at most 50 mW at typical | 42.46 | 32.58 | 50.35 |
+| function_typical, function | tx_quadrants.quad_error_db | at most -20 dB | -37.0 | -33.1 | -40.3 |
+| drain_efficiency (stretch) | tx_quadrants.drain_eff_pct | at least 30 % at typical | 23.8, missed | 24.1 | 22.3 |
+| cascode_margin (own row) | tx_quadrants.casc_margin_v | at least 0.05 V | 0.306 | 0.278 | 0.484 |
+| (information) | tx_quadrants.casc_trough_v, lowest drain voltage |  | 0.863 | 0.795 | 1.043 |
+| (information) | tx_quadrants.vcasc_ripple_mv and casc_gate_ripple_mv, at the bias and at the far cell, against node 0 |  | 95.6, 132.1 | 93.4, 119.2 | 68.2, 131.1 |
+| (information) | tx_quadrants.vcasc_core_ripple_mv and casc_gate_core_ripple_mv, the same against vss |  | 18.9, 101.5 | 18.0, 72.8 | 21.6, 112.6 |
+| (information) | tx_quadrants.vbias_ripple_mv and vbias_far_ripple_mv, at the bias and at the strap's far end, against vss |  | 12.0, 43.2 | 9.1, 32.9 | 14.5, 50.1 |
+| (information) | tx_quadrants.vss_bounce_mv, the core ground against node 0 |  | 99.7 | 105.4 | 73.6 |
+| low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.45 | 12.29 | 12.46 |
+| carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -64.7 | -63.5 | -64.2 |
+| image_rejection | tx_axes.irr_db | at least 30 dBc | 45.9 | 40.6 | 53.6 |
+| (information) | tx_axes.gain_imbalance_db |  | 0.075 | 0.136 | 0.036 |
+| (information) | tx_axes.phase_imbalance_deg |  | 0.30 | 0.59 | 0.05 |
+| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 39.0 (8 samples from 39.0 to 54.5) | | |
+| image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 39.0, missed | | |
+| inl | model_inl.inl_lsb (model) | at most 2 LSB | 0.859 | 0.863 | 0.759 |
+| (information) | model_inl.dnl_lsb (model) |  | 0.060 | 0.093 | 0.061 |
+| (information) | model_inl.top_gain_db (I carrier per code at 63 over 16) |  | 0.34 | 0.34 | 0.29 |
+| model_agreement | model.agreement_db (model against the transistors at (63,63)) | at most 0.5 dB | 0.025 | 0.008 | 0.015 |
+| (information) | model.model_dbm and model.transistor_dbm | | 7.79, 7.82 | 6.99, 6.99 | 8.14, 8.13 |
+| model_agreement_low (own row) | model.low_agreement_db, (63,63) in low range | at most 0.5 dB | 0.160 | 0.050 | 0.217 |
+| (information) | model.compression_db, C at (63,63) |  | -0.193 | -0.039 | -0.127 |
+| (information) | model.range_ratio_db, R |  | -12.41 | -12.32 | -12.35 |
 | decoder_bench | decoder_tb.failures | 0 | 0 | | |
 | decoder_reset | decoder_tb.unknown_outputs | 0 | 0 | | |
 | decoder_routing | decoder_flow.violations (layout) | 0 | 0 | | |
@@ -106,29 +109,38 @@ The figures below were printed by `signoff run` in the `.ci/run` of a fresh clon
 | cascode_margin_low_vdd (own row) | cascode_op.casc_margin_v, ff, 85 C, 1.62 V | at least 0 V | | | 0.032 |
 | supply_impedance (own row) | supply_ac.z_peak_ohm, -40 C and 85 C | at most 6.3 ohm | 4.98, 5.00 | 4.84, 5.17 | 5.55, 5.37 |
 
-The supply row covers the transistors of the transmitter deck, in which the decoder runs as RTL. The routed decoder takes 2.13 mW at the typical Liberty view with every code bit toggling at half the clk_code edges (decoder_flow.power_mw), so the core takes 43.45 mW at typical in all, against the 46 mW of the plan and the specification's 50 mW. The decoder rows sit at the typical corner only, because their benches judge their own corners: the testbench has no device corner, and the flow script times the routed decoder at the slow and the fast corner, each with its own Liberty and a 5 % derate.
+The supply row covers the transistors of the transmitter deck, in which the decoder runs as RTL. The routed decoder takes 2.130 mW at the typical Liberty view with every code bit toggling at half the clk_code edges (decoder_flow.power_mw), so the core takes 44.59 mW at typical in all, against the 46 mW of the plan and the specification's 50 mW. The decoder rows sit at the typical corner only, because their benches judge their own corners: the testbench has no device corner, and the flow script times the routed decoder at the slow and the fast corner, each with its own Liberty and a 5 % derate.
 
-The stretch row of image rejection under mismatch is missed by 0.76 dB in sample 1 (39.2 dBc). The same draw read 40.4 dBc with the cascode gates on vdd, and the samples now also draw the seven replica cascodes, the lvt shunt and the new main diode. irr_db reads 1.84 dB higher at typical with the sign-off solver settings than with a converged run on these circuits (make solver, section 4), where it read 1.73 dB lower on the circuits of commit 28db696, so the solver moves it by about 2 dB either way near 47 dBc.
+The deck's node 0 is not the cells' ground. The core's vss returns through two bond wires and bounces by about 100 mV at full code, so the bias lines are also given against vss (doc/failures.md, item 26). Carrier leakage rose by about 9 dB with the six-transistor gating, whose disabled cells hold their switch gates low only between pulses (item 25). The stretch row of image rejection under mismatch is missed by 0.98 dB in sample 4 (39.02 dBc). irr_db read 1.84 dB higher at typical with the sign-off solver settings than with a converged run on the circuits of commit 95eacca (make solver, section 4), and 1.73 dB lower on those of commit 28db696, so the solver moves it by about 2 dB either way near 47 dBc. make solver was not run on the six-transistor gating.
 
-Both configurations ended `SIGNOFF PASS` in that run, with every row at every corner and on the eight mismatch samples passed and every planted fault caught: thermometer_rows_array by array_inl (7.00 LSB), thermometer_rows_model by inl (7.63 to 7.68 LSB) and decoder_off_by_one by the decoder testbench. The clock generator's own configuration (`signoff/clkgen.toml`) judges it on its layout as listed below.
+Both configurations ended `SIGNOFF PASS` in that run, with every row at every corner and on the eight mismatch samples passed and every planted fault caught: thermometer_rows_array by array_inl (7.00 LSB), thermometer_rows_model by inl (7.58 to 7.68 LSB) and decoder_off_by_one by the decoder testbench. The clock generator's own configuration (`signoff/clkgen.toml`) judges it on its layout as listed below.
+
 | Check | Result |
 |---|---|
 | drc (KLayout deck and Magic) | no violation |
 | lvs | 247 devices and 10 ports match |
 | pex (capacitance only) | 505.7 fF of wiring, 2,592 um2 |
-| clkgen_quadrature (at most 2 deg, four sign states) | 0.149, 0.360 and 0.149 deg at typical, slow_cold and fast_hot |
-| clkgen_quadrature_mismatch (at most 2 deg, eight samples at typical) | worst 1.482 deg (sample 5), samples from 0.776 to 1.482 deg |
-| clkgen_startup (at most 8 pin-clock periods from 90 % of a vdd ramp, no .ic) | 4.23, 5.80 and 3.95 periods |
+| clkgen_quadrature (at most 2 deg, four sign states) | 0.146, 0.360 and 0.145 deg at typical, slow_cold and fast_hot |
+| clkgen_quadrature_mismatch (at most 2 deg, eight samples at typical) | worst 1.537 deg (sample 5), samples from 0.725 to 1.537 deg |
+| clkgen_startup (at most 8 pin-clock periods from 90 % of a vdd ramp, no .ic) | 4.27, 5.85 and 3.99 periods |
 | clkgen_divider_margin (divides at 2.26 GHz at slow_cold) | divides |
 | fault clkgen_layout_slip | pass: caught by lvs:hydrac_clkgen: unmatched nets of the layout: net@(0.325,39.225) (5 nfet_01v8 gate, 1 nfet_01v8 s |
 | fault sign_mux_slip | pass: caught by spec:clkgen_quadrature: 180.083 deg (at most 2) at slow_cold; 3 values from 90.077 to 180.08, 3 outs |
 
 ## 4 Design runs
 
-The design runs below are make targets or single benches run with `signoff sim`, each once, and are not part of CI. Commit 95eacca, whose CI run is given above, holds the circuits of commit 98c8bb1 and holds the turn-on to (63,0) for 12 periods in three decks. Rows on commit 28db696 or earlier are on the circuits before the cascode gate line and the merged idle path of the array decks.
+The design runs below are make targets or single benches run with `signoff sim`, each once, and are not part of CI. Commit f101a49 holds the six-transistor cell gating of section 1, and commit 85d8e21, whose CI run is given above, holds the same circuits with the sign steps of tx_quadrants held 12 periods. Rows on commit 95eacca or earlier are on the NAND2 gating; rows on commit 28db696 or earlier are also before the cascode gate line and the merged idle path of the array decks.
 
 | Run | Corners | Figures | Circuits |
 |---|---|---|---|
+| cell gating, cut of tx_axes to 15 ns, three runs at once (doc/failures.md, item 24) | typical | 24.1 ms a Newton iteration with the NAND2 gating, 22.0 ms with eight gating transistors a cell, 17.2 ms with four | 95eacca and two variants |
+| switch-gate pulse, cuts of tx_quadrants to 16 ns with the gates saved (item 25) | slow_cold, typical, fast_hot | middle cell's p gate above 0.81 V for 22.7, 23.4 and 24.0 % of the period with the NAND2 gating, 21.1 % at slow_cold with the first sizing, and 22.9, 24.0 and 24.6 % with the sizes kept (run without the drivers' junction areas) | 95eacca, f101a49 and variants |
+| first sizing of the gating, `signoff run` (item 25) | typical, slow_cold, fast_hot | pout_dbm 7.58, 6.54 and 7.90 dBm; leakage_dbc -63.9, -63.7 and -63.5 dBc; irr_db 46.97, 39.67 and 52.83 dBc, worst of eight samples 38.22 dBc; the array benches refused, since array_codes still held its pulse lines high | the first sizing, not committed |
+| sign step (-63,63) with 0.5 and 0.6 um driver nfets under 3.5 um pfets, tx_quadrants (item 25) | slow_cold | refused at +0.052 and +0.058 dB | variants of f101a49 |
+| tx_settle_quadrants, 16-period holds (item 25) | slow_cold | after 8 periods the turn-on is 0.157 dB and the sign steps -0.032, -0.069 and -0.007 dB from their settled carrier, after 12 periods 0.002, -0.002, -0.038 and -0.007 dB | f101a49 |
+| tx_quadrants with (-63,63) held 12 periods | slow_cold | pout_dbm 6.94 dBm, every segment settled | f101a49 with that hold |
+| tx_quadrants with iref at 47.5 uA, the command of make crossed_tx_power | slow_cold | pout_dbm 6.574 dBm against the 6.8 dBm budget; casc_margin_v 0.312 V; supply_mw 31.61 mW; every segment settled; with only (-63,63) held 12 periods, (-63,-63) was refused at -0.317 deg | 85d8e21 |
+| vbias ripple, tx_quadrants with three bias changes (item 26) | typical | vbias_i 12.0, 4.6, 5.8 and 3.2 mV and the strap's far end 43.2, 45.1, 10.7 and 12.5 mV against vss, for none, 60 pF path capacitors, 5 pF along the strap and both; pout_dbm 7.84, 7.60, 7.57 and 7.52 dBm; vss bounce 94 to 106 mV | f101a49 and variants |
 | cascode gate line, cascode_op (make cascode and crossed_cascode) | typical, slow_cold, fast_hot; tt at 1.62 V; ff, 85 C, 1.62 V; the four crossings | cell_error_pct +0.80, -2.52 and +2.52 % at the three corners, -1.28 % at tt and 1.62 V, -0.44 % at ff, 85 C, 1.62 V, and +1.17, -2.51 and +2.57 % at slow_cold_high_vdd, slow_low_passives and fast_high_passives; casc_source_v 0.414, 0.353 and 0.387 V, 0.371 V, 0.361 V, and 0.468, 0.359 and 0.349 V; casc_margin_v 0.195, 0.110 and 0.379 V, 0.052 V, 0.032 V, and 0.360, 0.104 and 0.419 V; about 5 CPU s a run | 98c8bb1 |
 | cascode gate line, bias_ac | typical, slow_cold, fast_hot | vbias recovers with 6.35, 6.79 and 5.97 ns (6.19, 6.52 and 5.71 ns with the gates on vdd); path isolation 46.3, 49.8 and 42.6 dB | 98c8bb1 |
 | tx_quadrants (`signoff sim`, no mismatch samples) | typical, slow_cold, fast_hot | pout_dbm 7.73, 7.02 and 7.99 dBm; casc_margin_v 0.313, 0.272 and 0.496 V; supply_mw 41.32, 32.05 and 48.73 mW; vcasc ripple 54.6, 71.6 and 44.4 mV at the bias and 107.3, 94.1 and 112.5 mV at the far cell; every segment settled; 678, 616 and 750 CPU s | 98c8bb1 |
@@ -150,7 +162,7 @@ The design runs below are make targets or single benches run with `signoff sim`,
 | decoder power (decoder_flow) | tt_025C_1v80 | power_mw 2.130: sequential 0.759, combinational 0.712 and clock tree 0.660 mW; 1.407 mW at OpenSTA's default activity of 0.1 | 28db696 |
 | clkgen_quad over eight samples, each sign state (the row clkgen_quadrature_mismatch) | typical | 0.814, 1.044, 0.802, 1.067, 1.482, 0.776, 1.267 and 0.827 deg; the worst state has a sign at 1 in five of the eight; 215 CPU s | the clock generator of commit 6023177, unchanged |
 
-The runs make settle, make superposition, make balun, make noise, make offsets and make iref were made on the circuits of commit 6023177 or earlier, before the fixture took its vss bond wires, the decoupling and vbias strap changed and the cascode gates moved to their line, and were not run again. Their figures are in the git history of this file. make supply and the clock generator and decoder parts of `make crossed` were not run on the circuits of commit 98c8bb1 either; supply_ac runs in CI (section 3).
+The runs make settle, make superposition, make balun, make noise, make offsets and make iref were made on the circuits of commit 6023177 or earlier, before the fixture took its vss bond wires, the decoupling and vbias strap changed and the cascode gates moved to their line, and were not run again. Their figures are in the git history of this file. make supply and the clock generator and decoder parts of `make crossed` were not run on the circuits of commit 98c8bb1 either; supply_ac runs in CI (section 3). make solver, make crossed_tx_margin and the cascode crossings were not run on the six-transistor gating.
 
 ## 5 Budgets
 
@@ -158,39 +170,40 @@ The budgets of the architecture are compared below with what was measured.
 
 | Quantity | Budget | Measured | Run |
 |---|---|---|---|
-| Output power at the worst corner | at least 6.8 dBm, iref at 47.5 uA | 6.65 dBm at slow_cold with iref at 47.5 uA, missed; 7.02 dBm with iref at 50 uA | make crossed_tx_power on 98c8bb1; CI run |
-| Supply power at typical | at most 46 mW with the decoder | 43.45 mW (41.32 mW of transistors and 2.13 mW of decoder) | CI run |
-| Cascode margin at the real trough | at least 0.05 V | 0.313, 0.272 and 0.496 V at typical, slow_cold and fast_hot; 0.032 V in cascode_op at ff, 85 C, 1.62 V (at least 0 V) | CI run |
-| Cell current | within 3 % of 4 iref | -2.52 to +2.52 % at the corners, -2.51 to +2.57 % at the crossings | CI run; crossed_cascode on 98c8bb1 |
-| Cascode gate ripple | at most 10 mV | 44 to 72 mV at the bias and 94 to 112 mV at the far cell at full code, 71 to 96 mV and 89 to 118 mV at (63,0), missed | CI run |
-| Drain compression at (63,63) | at most 0.2 dB | -0.170, -0.058 and -0.152 dB | CI run (model.compression_db) |
+| Output power at the worst corner | at least 6.8 dBm, iref at 47.5 uA | 6.57 dBm at slow_cold with iref at 47.5 uA, missed; 6.94 dBm with iref at 50 uA | the command of make crossed_tx_power on 85d8e21; CI run |
+| Supply power at typical | at most 46 mW with the decoder | 44.59 mW (42.46 mW of transistors and 2.13 mW of decoder) | CI run |
+| Cascode margin at the real trough | at least 0.05 V | 0.306, 0.278 and 0.484 V at typical, slow_cold and fast_hot; 0.032 V in cascode_op at ff, 85 C, 1.62 V (at least 0 V) | CI run |
+| Cell current | within 3 % of 4 iref | -2.52 to +2.52 % at the corners, -2.51 to +2.57 % at the crossings | CI run; crossed_cascode on 98c8bb1, whose tail, switches and cascodes are unchanged |
+| Cascode gate ripple | at most 10 mV | against vss, 18.0 to 21.6 mV at the bias and 72.8 to 112.6 mV at the far cell at full code, 29.4 to 47.9 mV and 69.7 to 93.3 mV at (63,0), missed | CI run |
+| vbias ripple | at most 2 mV | against vss, 9.1 to 14.5 mV at the bias and 32.9 to 50.8 mV at the strap's far end, missed | CI run; doc/failures.md item 26 |
+| Drain compression at (63,63) | at most 0.2 dB | -0.193, -0.039 and -0.127 dB | CI run (model.compression_db) |
 | Balun loss | at most 1.0 dB | 0.67 dB on the circuits of commit d917004, not rerun | make balun |
 | TSPC counter toggle rate | at least 2.26 GHz at slow_cold | divides | clkgen_divider_margin row |
 | Supply resonance peak | at most 6.3 ohm | 5.55 ohm at worst | supply_impedance row |
-| Transistors in a transmitter deck | | 3,327 (clock generator 247, arrays 2 x 1,499, bias 82) | counted from the netlists |
-| Whole CI | at most 45 min on 8 cores, and 200 CPU min | 269.7 CPU min (16,050 s user and 133 s system) and 82.4 min on 8 cores, both missed | `/usr/bin/time -v bash .ci/run` on a fresh clone of 95eacca |
+| Kit devices in a transmitter deck | | 2,374 (clock generator 258, arrays 2 x 995, bias 91, pulse-line drivers 24, sign buffers 8, decoupling 3), against 3,374 with the NAND2 gating | counted from the composed decks |
+| Whole CI | at most 45 min on 8 cores, and 200 CPU min | 236.4 CPU min (14,049 s user and 135 s system) and 71.4 min on 8 cores, both missed | `/usr/bin/time -v bash .ci/run` on a fresh clone of 85d8e21 |
 
-The run cost of the CI run of commit 95eacca is given deck by deck below. Each run is single-threaded and four ran at once on the eight cores, so a run's wall time, from its deck's start to its last file, bounds its CPU time from above. The model benches write the CPU time of each of their decks, which is given where it is known.
+The run cost of the CI run of commit 85d8e21 is given deck by deck below. Each run is single-threaded and four ran at once on the eight cores, so a run's wall time, from its deck's start to its last file, bounds its CPU time from above. The model benches write the CPU time of each of their decks, which is given where it is known.
 
 | Deck | Simulated ns | Runs (seconds each) | Minutes |
 |---|---|---|---|
-| tx_quadrants | 89.3 | 3 (674, 629 and 660 s wall) | 32.7 |
-| tx_modes | 80.1 | 3 (654, 741 and 710 s wall) | 35.1 |
-| tx_axes | 52.4 | 3 corners and 8 samples (403 to 490 s wall) | 80.5 |
-| model (array_codes, array_carrier, array_carrier_q, tx_model, tx_model_low, the model) | | 3 (1,505, 1,447 and 1,520 CPU s) | 74.5 |
-| model_inl (array_codes, array_carrier, the model) | | 3 (261, 235 and 244 CPU s) | 12.3 |
-| planted faults (model_inl and array_codes at each corner, the decoder) | | 759 s wall for the group | about 17 |
-| array_codes | | 3 (106, 71 and 82 s wall) | 4.3 |
-| decoder_flow and decoder_tb | | 2 (200 and 10 s wall) | 3.5 |
+| tx_quadrants | 107.7 | 3 (811, 751 and 850 s wall) | 40.2 |
+| tx_modes | 80.1 | 3 (642, 549 and 604 s wall) | 29.9 |
+| tx_axes | 52.4 | 3 corners and 8 samples (325 to 367 s wall) | 64.3 |
+| model (array_codes, array_carrier, array_carrier_q, tx_model with its low-range segment, the model) | | 3 (1,275, 1,224 and 1,228 CPU s) | 62.1 |
+| model_inl (array_codes, array_carrier, the model) | | 3 (211, 217 and 201 CPU s) | 10.5 |
+| planted faults (model_inl and array_codes at each corner, the decoder) | | 560 s wall for the group | about 15 |
+| array_codes | | 3 (62, 55 and 60 s wall) | 3.0 |
+| decoder_flow and decoder_tb | | 2 (219 and 11 s wall) | 3.8 |
 | the rest: cascode_op, supply_ac, the clock generator's configuration, the layout build and pytest | | | about 10 |
 
-Against the CI run of commit 28db696 (292.9 CPU min, 98.1 min on eight cores), the array decks lost their idle array (doc/failures.md, item 21), which took model_inl from about 540 to about 250 CPU s a corner and the model bench from about 2,130 to about 1,450. The cascode gate line added 30 transistors to every transmitter deck, and the turn-on to (63,0) now holds 12 periods, which added 9.2 simulated ns to each of the eleven tx_axes runs and the three tx_model runs (doc/failures.md, item 23). tx_axes and the model bench are now 58 % of the run. On a two-core machine the run would take about 135 minutes (269.7 CPU minutes over two cores), over the 120 minutes that CI may take there; that is an estimate, not a run.
+Against the CI run of commit 95eacca (269.7 CPU min, 82.4 min on eight cores), the six-transistor gating took 1,000 kit devices out of every transmitter deck (doc/failures.md, item 24). A Newton iteration now takes 18.2 ms in tx_axes, 22.1 ms in tx_quadrants and 22.5 ms in tx_modes at typical, against 26.1 and 25.1 ms for the first two before, and the model bench fell from about 1,490 to about 1,240 CPU s a corner with tx_model_low merged into tx_model. The sign steps of tx_quadrants now hold 12 periods (item 25), which added 18.4 simulated ns to each of its runs. The first CI run of these circuits, on commit f101a49, failed on the first sign step at slow_cold and took 232.4 CPU minutes while design runs shared the machine. On a two-core machine the run would take about 118 minutes (236.4 CPU minutes over two cores, if both stay busy), against the 120 minutes that CI may take there; that is an estimate, not a run.
 
 ## 6 Use
 
 The project needs the machine's ngspice 45 (with d_cosim and KLU), Icarus Verilog 13, Magic, Netgen, KLayout with its Python module under `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
 
-The main job runs the transmitter at typical, prints its figures and writes a spectrum plot (`build/tx_quadrants_spectrum.png`). It is one ngspice run of about ten minutes, which prints only when it ends:
+The main job runs the transmitter at typical, prints its figures and writes a spectrum plot (`build/tx_quadrants_spectrum.png`). It is one ngspice run of about 13 minutes, which prints only when it ends:
 
     make tx
 

@@ -147,3 +147,32 @@ Two figures are worse than with the gates on vdd. The line still ripples by 44 t
 With the line of item 22, tx_axes at slow_cold (signoff sim on commit 98c8bb1, the per-period figures below read from its waveform) refused (63,0): its carrier moved by -0.073 dB from the first to the last two periods of its 8-period window, against 0.05 dB. The far I cell's current rose to 51.4 uA (per period average) two periods after the turn-on and fell to 50.1 uA by the end of the hold, while vcasc had settled within 1 mV. The main vbias node took a kick of +4.1 mV from the 63 tails and recovered with about 1.5 carrier periods, and vbias_i lagged it through the path filter. With the gates on vdd (commit b5a76aa) the same run kicked vbias by +2.0 mV, recovered within one period, and the window moved by about 0.015 dB. The new main diode's tails sit at the cells' drain voltage, which at slow_cold leaves them little headroom. Taking the diode's cascode gates straight from vcasc read -0.066 dB, halving the path resistors -0.060 dB and halving the main capacitor -0.066 dB, so none of them was kept.
 
 Fix: the turn-on to (63,0) holds 12 periods in tx_axes, tx_model and tx_superposition, as the turn-on to full code already does. This costs about 9 simulated ns on each of those runs.
+
+## 24. Whole CI at 269.7 CPU minutes: the cell gating
+
+The CI run of commit 95eacca took 269.7 CPU minutes against 200. With device bypass off every transistor is evaluated at every Newton iteration, and a transmitter deck held 3,374 kit devices, of which each cell's NAND2 and inverter on both sides (12) and its enable buffer (4) made 2,016. On a 15 ns cut of tx_axes at typical, run three at once, the deck took 24.1 ms a Newton iteration, 22.0 ms with eight gating transistors a cell and 17.2 ms with four.
+
+Fix: each cell's gating is one inverter on an inverted enable, which is the supply of two inverters on inverted pulse lines that drive the switch gates (six transistors). The array's enable buffers became inverters and the pulse-line drivers gained a third stage, so a transmitter deck holds 2,374 kit devices. tx_model_low became the sixth segment of tx_model. At typical a Newton iteration now takes 18.2 ms in tx_axes and 22.1 ms in tx_quadrants against 26.1 and 25.1 ms (CI runs of commits 85d8e21 and 95eacca), and the whole CI took 236.4 CPU minutes against 269.7, still over the 200 of the plan (README section 5).
+
+## 25. Switch-gate pulse narrower at slow_cold, and the sign steps
+
+The first sizing of the new gating (ven pfet 6 um, drivers 2.5 um pfet and 0.75 um nfet) lost 0.48 dB of output power at slow_cold (6.54 against 7.02 dBm, a signoff run of that sizing, not committed) and 0.15 dB at typical. With the switch gates saved on a 16 ns cut of tx_quadrants at slow_cold, the gate stood above 0.81 V for 21.1 % of the period against 22.7 % with the NAND2 gating, because the rise through two pfets in series was slower than the fall. The drivers are now 3 um pfet and 0.42 um nfet under an 8 um ven pfet, which gave 22.9 % at slow_cold and 24.0 % at typical on the same cuts (run without the drivers' junction areas).
+
+With those sizes the first sign step of tx_quadrants at slow_cold, (-63,63) after the turn-on, moved by +0.053 dB across its 8-period window (CI run of commit f101a49), against the 0.05 dB of the settling rule. 0.5 and 0.6 um nfets under 3.5 um pfets read +0.052 and +0.058 dB (tx_quadrants at slow_cold, signoff sim on variants of that commit). With (-63,63) held 12 periods, (-63,-63) then turned by -0.317 deg at slow_cold with iref at 47.5 uA, against 0.3 deg (make crossed_tx_power on the circuits of commit f101a49 with that hold). tx_settle_quadrants at slow_cold (signoff sim on commit f101a49) put the two sign steps -0.032 and -0.069 dB from their settled carrier after 8 periods.
+
+Fix: tx_quadrants holds every sign step 12 periods, as the turn-on. This adds 18.4 simulated ns to each of its runs.
+
+Not mended: carrier leakage at (0,0) rose from -73.0, -71.7 and -73.7 dBc to about -64 dBc at the three corners (tx_modes, CI runs of commits 95eacca and f101a49), 24 dB inside the -40 dBc of the specification. A disabled cell's switch gates float low while its pulse is low, and the pulse line's edges reach them through the drivers' overlap capacitance. A pull-down on each switch gate from en_b would hold them, for two more transistors a cell.
+
+## 26. vbias ripple against the 2 mV budget
+
+The ripple of the per-path vbias nodes had not been measured since the main diode became seven cell tails. tx_run now saves vbias_i, the far end of the I array's vbias strap and the core vss. The deck's node 0 is not the cells' ground: vss bounces by about 100 mV peak to peak on its two bond wires at full code, so the bias lines are read against vss. At typical, in the (63,63) window of tx_quadrants (signoff sim on commit f101a49 with these saves), vbias_i rippled by 12.0 mV and the far end of its strap by 43.2 mV. Three changes were tried, none kept:
+
+| Change | vbias_i (mV) | far end (mV) | pout_dbm |
+|---|---|---|---|
+| none | 12.0 | 43.2 | 7.84 |
+| path capacitors 60 pF in place of 20 pF | 4.6 | 45.1 | 7.60 |
+| 5 pF of MIM at each of the strap's five sections | 5.8 | 10.7 | 7.57 |
+| both | 3.2 | 12.5 | 7.52 |
+
+The far cells' tails kick the strap at every pulse edge, so the ripple there is set by the strap and the capacitance along it, and a capacitor at the bias only lowers the bias end. Each change also lowered the output power by 0.24 to 0.32 dB, which was not traced further. The budget needs MIM along the strap at the cells and a lower strap resistance, which belongs with the drawn array.
