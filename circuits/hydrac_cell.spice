@@ -15,13 +15,13 @@
 * vss: its switch gates are pulled low between pulses and float there for
 * the pulse, with the pfet off.
 XMVP ven en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* The nfet only discharges ven when the cell turns off, at the code rate.
 XMVN ven en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * A fast rise through ven's pfet and the driver pfet and a slow fall through
 * the narrowest nfet keep the switch-gate pulse a little wider than the
-* line's, also at slow_cold, where the pfets are weakest. With a 0.75 um
-* nfet and a 2.5 um pfet it was narrower, and slow_cold lost 0.5 dB of
-* output power.
+* line's, also at slow_cold, where the pfets are weakest. A 0.75 um nfet
+* under a 2.5 um pfet made it narrower (doc/failures.md, item 25).
 XMDPP gp lob_p ven vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMDPN gp lob_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDNP gn lob_n ven vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

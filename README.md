@@ -111,7 +111,7 @@ The figures below were printed by `signoff run` in the `.ci/run` of a fresh clon
 
 The supply row covers the transistors of the transmitter deck, in which the decoder runs as RTL. The routed decoder takes 2.130 mW at the typical Liberty view with every code bit toggling at half the clk_code edges (decoder_flow.power_mw), so the core takes 44.59 mW at typical in all, against the 46 mW of the plan and the specification's 50 mW. The decoder rows sit at the typical corner only, because their benches judge their own corners: the testbench has no device corner, and the flow script times the routed decoder at the slow and the fast corner, each with its own Liberty and a 5 % derate.
 
-The deck's node 0 is not the cells' ground. The core's vss returns through two bond wires and bounces by about 100 mV at full code, so the bias lines are also given against vss (doc/failures.md, item 26). Carrier leakage rose by about 9 dB with the six-transistor gating, whose disabled cells hold their switch gates low only between pulses (item 25). The stretch row of image rejection under mismatch is missed by 0.98 dB in sample 4 (39.02 dBc). irr_db read 1.84 dB higher at typical with the sign-off solver settings than with a converged run on the circuits of commit 95eacca (make solver, section 4), and 1.73 dB lower on those of commit 28db696, so the solver moves it by about 2 dB either way near 47 dBc. make solver was not run on the six-transistor gating.
+The deck's node 0 is not the cells' ground. The core's vss returns through two bond wires and bounces by about 100 mV at full code, so the bias lines are also given against vss (doc/failures.md, item 26). Carrier leakage rose by about 9 dB with the six-transistor gating against the CI run of commit 95eacca, whose disabled cells hold their switch gates low only between pulses (item 25). The stretch row of image rejection under mismatch is missed by 0.98 dB in sample 4 (39.02 dBc). irr_db read 1.84 dB higher at typical with the sign-off solver settings than with a converged run on the circuits of commit 95eacca (make solver, section 4), and 1.73 dB lower on those of commit 28db696, so the solver moves it by about 2 dB either way near 47 dBc. make solver was not run on the six-transistor gating.
 
 Both configurations ended `SIGNOFF PASS` in that run, with every row at every corner and on the eight mismatch samples passed and every planted fault caught: thermometer_rows_array by array_inl (7.00 LSB), thermometer_rows_model by inl (7.58 to 7.68 LSB) and decoder_off_by_one by the decoder testbench. The clock generator's own configuration (`signoff/clkgen.toml`) judges it on its layout as listed below.
 
@@ -133,7 +133,7 @@ The design runs below are make targets or single benches run with `signoff sim`,
 
 | Run | Corners | Figures | Circuits |
 |---|---|---|---|
-| cell gating, cut of tx_axes to 15 ns, three runs at once (doc/failures.md, item 24) | typical | 24.1 ms a Newton iteration with the NAND2 gating, 22.0 ms with eight gating transistors a cell, 17.2 ms with four | 95eacca and two variants |
+| cell gating, cut of tx_axes to 15 ns, three runs at once (doc/failures.md, item 24) | typical | 24.1 ms of wall clock a Newton iteration (ngspice's analysis time over its iterations) with the NAND2 gating, 22.0 ms with eight gating transistors a cell, 17.2 ms with four | 95eacca and two variants |
 | switch-gate pulse, cuts of tx_quadrants to 16 ns with the gates saved (item 25) | slow_cold, typical, fast_hot | middle cell's p gate above 0.81 V for 22.7, 23.4 and 24.0 % of the period with the NAND2 gating, 21.1 % at slow_cold with the first sizing, and 22.9, 24.0 and 24.6 % with the sizes kept (run without the drivers' junction areas) | 95eacca, f101a49 and variants |
 | first sizing of the gating, `signoff run` (item 25) | typical, slow_cold, fast_hot | pout_dbm 7.58, 6.54 and 7.90 dBm; leakage_dbc -63.9, -63.7 and -63.5 dBc; irr_db 46.97, 39.67 and 52.83 dBc, worst of eight samples 38.22 dBc; the array benches refused, since array_codes still held its pulse lines high | the first sizing, not committed |
 | sign step (-63,63) with 0.5 and 0.6 um driver nfets under 3.5 um pfets, tx_quadrants (item 25) | slow_cold | refused at +0.052 and +0.058 dB | variants of f101a49 |
@@ -192,12 +192,11 @@ The run cost of the CI run of commit 85d8e21 is given deck by deck below. Each r
 | tx_axes | 52.4 | 3 corners and 8 samples (325 to 367 s wall) | 64.3 |
 | model (array_codes, array_carrier, array_carrier_q, tx_model with its low-range segment, the model) | | 3 (1,275, 1,224 and 1,228 CPU s) | 62.1 |
 | model_inl (array_codes, array_carrier, the model) | | 3 (211, 217 and 201 CPU s) | 10.5 |
-| planted faults (model_inl and array_codes at each corner, the decoder) | | 560 s wall for the group | about 15 |
 | array_codes | | 3 (62, 55 and 60 s wall) | 3.0 |
 | decoder_flow and decoder_tb | | 2 (219 and 11 s wall) | 3.8 |
-| the rest: cascode_op, supply_ac, the clock generator's configuration, the layout build and pytest | | | about 10 |
+| planted faults (model_inl and array_codes at each corner, the decoder; 560 s wall for the group) and the rest (cascode_op, supply_ac, the clock generator's configuration, the layout build and pytest) | | | 22.6, the total less the rows above |
 
-Against the CI run of commit 95eacca (269.7 CPU min, 82.4 min on eight cores), the six-transistor gating took 1,000 kit devices out of every transmitter deck (doc/failures.md, item 24). A Newton iteration now takes 18.2 ms in tx_axes, 22.1 ms in tx_quadrants and 22.5 ms in tx_modes at typical, against 26.1 and 25.1 ms for the first two before, and the model bench fell from about 1,490 to about 1,240 CPU s a corner with tx_model_low merged into tx_model. The sign steps of tx_quadrants now hold 12 periods (item 25), which added 18.4 simulated ns to each of its runs. The first CI run of these circuits, on commit f101a49, failed on the first sign step at slow_cold and took 232.4 CPU minutes while design runs shared the machine. On a two-core machine the run would take about 118 minutes (236.4 CPU minutes over two cores, if both stay busy), against the 120 minutes that CI may take there; that is an estimate, not a run.
+Against the CI run of commit 95eacca (269.7 CPU min, 82.4 min on eight cores), the six-transistor gating took 1,000 kit devices out of every transmitter deck (doc/failures.md, item 24). A Newton iteration now takes 18.2 ms in tx_axes, 22.1 ms in tx_quadrants and 22.5 ms in tx_modes at typical, against 26.1 and 25.1 ms for the first two before (wall clock, ngspice's analysis time over its iterations), and the model bench fell from about 1,490 to about 1,240 CPU s a corner with tx_model_low merged into tx_model. The sign steps of tx_quadrants now hold 12 periods (item 25), which added 18.4 simulated ns to each of its runs. The first CI run of these circuits, on commit f101a49, failed on the first sign step at slow_cold and took 232.4 CPU minutes while design runs shared the machine. On a two-core machine the run would take about 118 minutes (236.4 CPU minutes over two cores, if both stay busy), against the 120 minutes that CI may take there; that is an estimate, not a run.
 
 ## 6 Use
 

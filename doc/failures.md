@@ -150,13 +150,13 @@ Fix: the turn-on to (63,0) holds 12 periods in tx_axes, tx_model and tx_superpos
 
 ## 24. Whole CI at 269.7 CPU minutes: the cell gating
 
-The CI run of commit 95eacca took 269.7 CPU minutes against 200. With device bypass off every transistor is evaluated at every Newton iteration, and a transmitter deck held 3,374 kit devices, of which each cell's NAND2 and inverter on both sides (12) and its enable buffer (4) made 2,016. On a 15 ns cut of tx_axes at typical, run three at once, the deck took 24.1 ms a Newton iteration, 22.0 ms with eight gating transistors a cell and 17.2 ms with four.
+The CI run of commit 95eacca took 269.7 CPU minutes against 200. With device bypass off every transistor is evaluated at every Newton iteration, and a transmitter deck held 3,374 kit devices, of which each cell's NAND2 and inverter on both sides (12) and its enable buffer (4) made 2,016. On a 15 ns cut of tx_axes at typical, run three at once, the deck took 24.1 ms of wall clock a Newton iteration (ngspice's analysis time over its iterations), 22.0 ms with eight gating transistors a cell and 17.2 ms with four.
 
-Fix: each cell's gating is one inverter on an inverted enable, which is the supply of two inverters on inverted pulse lines that drive the switch gates (six transistors). The array's enable buffers became inverters and the pulse-line drivers gained a third stage, so a transmitter deck holds 2,374 kit devices. tx_model_low became the sixth segment of tx_model. At typical a Newton iteration now takes 18.2 ms in tx_axes and 22.1 ms in tx_quadrants against 26.1 and 25.1 ms (CI runs of commits 85d8e21 and 95eacca), and the whole CI took 236.4 CPU minutes against 269.7, still over the 200 of the plan (README section 5).
+Fix: each cell's gating is one inverter on an inverted enable, which is the supply of two inverters on inverted pulse lines that drive the switch gates (six transistors). The array's enable buffers became inverters and the pulse-line drivers gained a third stage, so a transmitter deck holds 2,374 kit devices. tx_model_low became the sixth segment of tx_model. At typical a Newton iteration now takes 18.2 ms in tx_axes and 22.1 ms in tx_quadrants against 26.1 and 25.1 ms of wall clock (CI runs of commits 85d8e21 and 95eacca, four runs at once), and the whole CI took 236.4 CPU minutes against 269.7, still over the 200 of the plan (README section 5).
 
 ## 25. Switch-gate pulse narrower at slow_cold, and the sign steps
 
-The first sizing of the new gating (ven pfet 6 um, drivers 2.5 um pfet and 0.75 um nfet) lost 0.48 dB of output power at slow_cold (6.54 against 7.02 dBm, a signoff run of that sizing, not committed) and 0.15 dB at typical. With the switch gates saved on a 16 ns cut of tx_quadrants at slow_cold, the gate stood above 0.81 V for 21.1 % of the period against 22.7 % with the NAND2 gating, because the rise through two pfets in series was slower than the fall. The drivers are now 3 um pfet and 0.42 um nfet under an 8 um ven pfet, which gave 22.9 % at slow_cold and 24.0 % at typical on the same cuts (run without the drivers' junction areas).
+The first sizing of the new gating (ven pfet 6 um, drivers 2.5 um pfet and 0.75 um nfet) lost 0.48 dB of output power at slow_cold and 0.15 dB at typical (6.54 and 7.58 dBm in a signoff run of that sizing, not committed, against 7.02 and 7.73 dBm in the CI run of commit 95eacca). With the switch gates saved on a 16 ns cut of tx_quadrants at slow_cold, the gate stood above 0.81 V for 21.1 % of the period against 22.7 % with the NAND2 gating, because the rise through two pfets in series was slower than the fall. The drivers are now 3 um pfet and 0.42 um nfet under an 8 um ven pfet, which gave 22.9 % at slow_cold and 24.0 % at typical on the same cuts (run without the drivers' junction areas).
 
 With those sizes the first sign step of tx_quadrants at slow_cold, (-63,63) after the turn-on, moved by +0.053 dB across its 8-period window (CI run of commit f101a49), against the 0.05 dB of the settling rule. 0.5 and 0.6 um nfets under 3.5 um pfets read +0.052 and +0.058 dB (tx_quadrants at slow_cold, signoff sim on variants of that commit). With (-63,63) held 12 periods, (-63,-63) then turned by -0.317 deg at slow_cold with iref at 47.5 uA, against 0.3 deg (make crossed_tx_power on the circuits of commit f101a49 with that hold). tx_settle_quadrants at slow_cold (signoff sim on commit f101a49) put the two sign steps -0.032 and -0.069 dB from their settled carrier after 8 periods.
 
