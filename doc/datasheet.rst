@@ -159,13 +159,13 @@ or layout (the routed decoder).
      - -64.7
      - -63.5
      - -64.2
-   * - Image rejection, static codes (dBc)
+   * - Image rejection, axis codes (63,0) and (0,63) (dBc)
      - at least 30
      - extracted
      - 45.9
      - 40.6
      - 53.6
-   * - Image rejection, worst of 8 mismatch samples (dBc)
+   * - Image rejection at (63,0) and (0,63), worst of 8 mismatch samples (dBc)
      - at least 26 (stretch 40)
      - extracted
      - 39.0 (stretch missed)
@@ -295,7 +295,7 @@ three corners, are shown below (python3 -m hydrac.records on the tables of
 the model bench in the sign-off run of commit 85d8e21, as make model-records
 runs it). The carrier per code rises with code, because each path's tails
 kick their own vbias in proportion to the path's code, while the static
-currents are straight to 0.0000 LSB. The Q axis has its own table, and its INL is 0.86, 0.89 and 0.76 LSB at typical, slow_cold and fast_hot. The worst distance of the whole 127 x 127 constellation from the grid of its corners is 2.36, 2.06 and 1.97 % of full scale, and a single-sideband tone of 60 codes through the same model puts its image at -46.2, -40.4 and -53.6 dBc and its worst spur at -38.2, -38.5 and -39.4 dBc.
+currents are straight to 0.0000 LSB. The Q axis has its own table, and its INL is 0.86, 0.89 and 0.76 LSB at typical, slow_cold and fast_hot. The worst distance of the whole 127 x 127 constellation from the grid of its corners is 2.36, 2.06 and 1.97 % of full scale, and a single-sideband tone of 60 codes through the same model, whose path gains and phases come from the carriers at (63,0) and (0,63), puts its image at -46.2, -40.4 and -53.6 dBc and its worst spur at -38.2, -38.5 and -39.4 dBc.
 
 .. image:: hydrac_model_transfer.png
 
@@ -443,3 +443,5 @@ The following are not measured by any run of this project.
   edges, against a 10 mV budget of the plan (doc/failures.md, item 22).
   Its effect on the carrier is inside the settled figures of section 4, and
   the ripple itself is not a row.
+- Image rejection at the negative axis codes (-63,0) and (0,-63), where the
+  sign multiplexers are in their sign-1 state, is not measured.

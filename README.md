@@ -82,10 +82,10 @@ The figures below were printed by `signoff run` in the `.ci/run` of a fresh clon
 | (information) | tx_quadrants.vss_bounce_mv, the core ground against node 0 |  | 99.7 | 105.4 | 73.6 |
 | low_range_drop | tx_modes.low_drop_db | 10.5 to 13.5 dB | 12.45 | 12.29 | 12.46 |
 | carrier_leakage | tx_modes.leakage_dbc | at most -40 dBc | -64.7 | -63.5 | -64.2 |
-| image_rejection | tx_axes.irr_db | at least 30 dBc | 45.9 | 40.6 | 53.6 |
+| image_rejection | tx_axes.irr_db at (63,0) and (0,63) | at least 30 dBc | 45.9 | 40.6 | 53.6 |
 | (information) | tx_axes.gain_imbalance_db |  | 0.075 | 0.136 | 0.036 |
 | (information) | tx_axes.phase_imbalance_deg |  | 0.30 | 0.59 | 0.05 |
-| image_rejection_mismatch | tx_axes.irr_db, worst of 8 samples | at least 26 dBc | 39.0 (8 samples from 39.0 to 54.5) | | |
+| image_rejection_mismatch | tx_axes.irr_db at (63,0) and (0,63), worst of 8 samples | at least 26 dBc | 39.0 (8 samples from 39.0 to 54.5) | | |
 | image_rejection_mismatch_stretch | same, stretch | at least 40 dBc | 39.0, missed | | |
 | inl | model_inl.inl_lsb (model) | at most 2 LSB | 0.859 | 0.863 | 0.759 |
 | (information) | model_inl.dnl_lsb (model) |  | 0.060 | 0.093 | 0.061 |
