@@ -181,7 +181,7 @@ The budgets of the architecture are compared below with what was measured.
 | TSPC counter toggle rate | at least 2.26 GHz at slow_cold | divides | clkgen_divider_margin row |
 | Supply resonance peak | at most 6.3 ohm | 5.55 ohm at worst | supply_impedance row |
 | Kit devices in a transmitter deck | | 2,374 (clock generator 258, arrays 2 x 995, bias 91, pulse-line drivers 24, sign buffers 8, decoupling 3), against 3,374 with the NAND2 gating | counted from the composed decks |
-| Whole CI | at most 45 min on 8 cores, and 200 CPU min | 236.4 CPU min (14,049 s user and 135 s system) and 71.4 min on 8 cores, both missed | `/usr/bin/time -v bash .ci/run` on a fresh clone of 85d8e21 |
+| Whole CI | at most 45 min on 8 cores, and 200 CPU min | 236.4 CPU min (14,049 s user and 135 s system) and 71.4 min on 8 cores, both missed; 118.0 CPU min (6,984 s user and 97 s system) and 35.3 min on a faster machine of 8 cores | `/usr/bin/time -v bash .ci/run` on a fresh clone of 85d8e21, and of 0a1bd26 on the faster machine |
 
 The run cost of the CI run of commit 85d8e21 is given deck by deck below. Each run is single-threaded and four ran at once on the eight cores, so a run's wall time, from its deck's start to its last file, bounds its CPU time from above. The model benches write the CPU time of each of their decks, which is given where it is known.
 
@@ -197,6 +197,8 @@ The run cost of the CI run of commit 85d8e21 is given deck by deck below. Each r
 | planted faults (model_inl and array_codes at each corner, the decoder; 560 s wall for the group) and the rest (cascode_op, supply_ac, the clock generator's configuration, the layout build and pytest) | | | 22.6, the total less the rows above |
 
 Against the CI run of commit 95eacca (269.7 CPU min, 82.4 min on eight cores), the six-transistor gating took 1,000 kit devices out of every transmitter deck (doc/failures.md, item 24). A Newton iteration now takes 18.2 ms in tx_axes, 22.1 ms in tx_quadrants and 22.5 ms in tx_modes at typical, against 26.1 and 25.1 ms for the first two before (wall clock, ngspice's analysis time over its iterations), and the model bench fell from about 1,490 to about 1,240 CPU s a corner with tx_model_low merged into tx_model. The sign steps of tx_quadrants now hold 12 periods (item 25), which added 18.4 simulated ns to each of its runs. The first CI run of these circuits, on commit f101a49, failed on the first sign step at slow_cold and took 232.4 CPU minutes while design runs shared the machine. On a two-core machine the run would take about 118 minutes (236.4 CPU minutes over two cores, if both stay busy), against the 120 minutes that CI may take there; that is an estimate, not a run.
+
+The same circuits and decks took half the CPU time on another machine of eight cores (AMD EPYC) in the .ci/run of a fresh clone of commit 0a1bd26, with the same figures printed: 118.0 CPU minutes and 35.3 minutes in all, and 538 to 565 CPU s a corner written by the model bench's decks against 1,224 to 1,275. Both budgets therefore stay open until the slower machine meets them.
 
 ## 6 Use
 
